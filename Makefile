@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile : build, simulate and sign off Sugtar
+# ==============================================================================
+
+PYTHON  ?= python3
+CORNER  ?= tt_1v80_27c
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD   := build
+HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: all build rtl generated converter test pytest signoff clean
+
+# ---- Default: the whole converter at typical ----------------------------------
+all: converter
+
+converter: build
+	signoff sim signoff/sugtar.toml adc_dc --corner $(CORNER)
+
+# ---- Build from source -----------------------------------------------------------
+build: rtl generated
+
+rtl: $(BUILD)/rtl/sugtar_ctrl_cal1.vvp $(BUILD)/rtl/sugtar_ctrl.json
+
+# Benches run the controller with CAL_AVG = 1; the product default is 8.
+$(BUILD)/rtl/sugtar_ctrl_cal1.vvp: rtl/sugtar_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Psugtar_ctrl.CAL_AVG=1 -o $@ $<
+
+# Synthesis check of the product build on sky130_fd_sc_hd
+$(BUILD)/rtl/sugtar_ctrl.json: rtl/sugtar_ctrl.sv
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "read_liberty -lib $(HD_LIB); \
+	  read_slang $< --top sugtar_ctrl; \
+	  synth -top sugtar_ctrl -flatten; \
+	  dfflibmap -liberty $(HD_LIB); \
+	  abc -liberty $(HD_LIB); \
+	  opt_clean; check -assert; stat; write_json $@"
+
+# The DAC netlist is typed out by its generator; a stale copy fails the build.
+generated:
+	mkdir -p $(BUILD)/analog
+	$(PYTHON) analog/cdac_gen.py > $(BUILD)/analog/cdac.sp
+	cmp $(BUILD)/analog/cdac.sp analog/cdac.sp
+
+# ---- Tests and sign-off --------------------------------------------------------
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "---- signoff run $$config ----"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

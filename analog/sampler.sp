@@ -1,0 +1,121 @@
+* ==============================================================================
+* sampler.sp : bootstrapped differential track-and-hold switch pair
+* ==============================================================================
+
+.subckt sampler VINP VINN TOPP TOPN TRK CALS PD VDDA VSSA
+
+* ---- Control inputs ------------------------------------------------------------
+
+XTRKN  trk_b    TRK      VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
+XTRKP  trk_b    TRK      VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPDN   pd_b     PD       VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
+XPDP   pd_b     PD       VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCALN  cal_b    CALS     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
+XCALP  cal_b    CALS     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* internal power-down
+XPDIN  pd_int   pd_b     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPDIP  pd_int   pd_b     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* track = TRK and not PD
+XTRN1  track    trk_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives eight gates
+XTRN2  track    pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTRP1  track_s  pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, doubled
+XTRP2  track    trk_b    track_s VDDA sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* hold, also high in power-down
+XHON   hold     track    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the gate discharge
+XHOP   hold     track    VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* The well pull-down and the boot bottom plate wait until the switch gate has
+* fallen. Pulling them earlier gives a signal-dependent turn-off and kicks the
+* input through the still conducting bottom-plate switch.
+XDLN   track_late hold   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gates set the delay
+XDLP   track_late hold   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHLN2  hold_late track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHLP1  hold_late_s track VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XHLP2  hold_late track_late hold_late_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* join = CALS and not PD
+XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---- Bootstrapped switch, positive side -------------------------------------------
+
+XSWP   TOPP     gate_p   VINP  well_p sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron below 150 ohm at ss, cold, 1.62 V
+XBOTP  boot_bot_p gate_p VINP  well_p sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lifts the boot capacitor onto the input
+XWFP   well_p   gate_p   VINP  well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ well follows the input, carries only junction charge
+XWDP   well_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ faster than the bottom plate, so the well falls first
+XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
+
+* boot capacitor charge and power-down reset
+XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
+XBDP1  boot_bot_p hold_late bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
+XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
+
+* floating n-well of the boot pmos follows the higher of VDDA and the top plate
+XNWP1  nwell_p  boot_top_p VDDA nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNWP2  nwell_p  VDDA  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate drive
+XGUP   gate_p   drive_p  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
+XDRP1  drive_p  gate_p   boot_bot_p well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDRP2  drive_p  track    boot_bot_p VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise
+XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Gate discharge. The cascode sits in its own p-well tied to its source, and the
+* source is held at VDDA while tracking, so no junction of it sees more than VDDA.
+XGDP1  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ outruns the gate pull-up while the bottom plate falls
+XGDP2  clamp_p  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XGCP   clamp_p  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* The clamp island junction (about 5 fF) is left out: it sits at zero bias while
+* tracking, where the kit diode stops the transient with a too-small timestep.
+XDWP   well_p   VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26 $ switch p-well in the deep n-well
+
+* ---- Bootstrapped switch, negative side -------------------------------------------
+
+XSWN   TOPN     gate_n   VINN  well_n sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron below 150 ohm at ss, cold, 1.62 V
+XBOTN  boot_bot_n gate_n VINN  well_n sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lifts the boot capacitor onto the input
+XWFN   well_n   gate_n   VINN  well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ well follows the input, carries only junction charge
+XWDN   well_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ faster than the bottom plate, so the well falls first
+XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
+
+* boot capacitor charge and power-down reset
+XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
+XBDN1  boot_bot_n hold_late bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
+XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
+
+* floating n-well of the boot pmos follows the higher of VDDA and the top plate
+XNWN1  nwell_n  boot_top_n VDDA nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNWN2  nwell_n  VDDA  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate drive
+XGUN   gate_n   drive_n  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
+XDRN1  drive_n  gate_n   boot_bot_n well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise
+XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate discharge
+XGDN1  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ outruns the gate pull-up while the bottom plate falls
+XGDN2  clamp_n  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XGCN   clamp_n  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XDWN   well_n   VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26 $ switch p-well in the deep n-well
+
+* deep n-well to substrate
+XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
+
+* ---- Calibration join -------------------------------------------------------------
+
+XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.3 kOhm at mid-rail, ss, cold
+XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+.ends sampler

@@ -1,0 +1,127 @@
+=====================
+Sugtar design review
+=====================
+
+1. Scope
+========
+
+The plan was read against the specification before design by reviewers who had
+no part in it. Each finding below has a concrete failing case, a severity, the
+change made to the plan, and the test or run that covers it in this project.
+Cases 12 and 13 come from a second reading of the plan. No requirement was
+eased by any fix.
+
+2. Findings
+===========
+
+The table lists every finding with its cover. A cover marked pending is listed
+in ``signoff/pending`` until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A stage that discharges X and Y fully needs 2.2 to 4.9 pJ a decision
+       for 200 uV of noise (47 to 107 uW); held to its power share the noise is
+       430 to 700 uV and ENOB falls to 8.4 to 9.0.
+     - fatal
+     - Charge-limited integration into a tail capacitor, at most 0.9 pJ a
+       decision; comparator noise budget 250 uV; block shares re-costed to
+       40 uW.
+     - ``tcc_noise`` bench (noise estimate, energy a decision), ``power`` bench
+   * - R2
+     - DAC bits of minimum MIMs with a fixed part of large MIMs: at the low
+       capacitance corner the LSB is 0.89 to 0.92 of nominal, calibration does
+       not correct gain, and the 0.95 Vpp tone clips.
+     - serious
+     - Every DAC capacitor, fixed part too, from one unit cell; non-MIM
+       top-plate parasitics at most 3 %; LSB within 3 % at every corner.
+     - ``cdac_lsb`` bench, row ``lsb_size`` at every corner
+   * - R3
+     - CALS held through the fine search cancels every DAC move and gives an
+       offset of -127.5 LSB; opening it on the first move's edge loses part of
+       that move into the offset.
+     - serious
+     - CALS is a pulse in clock 3, open at the rising edge of clock 4, a full
+       clock before the first DAC move; its short is at most 1.3 kohm.
+     - controller testbench (fails on any DAC move while CALS is high);
+       ``adc_dc`` calibrates on transistors
+   * - R4
+     - With the switch bulk tied to the input, a full-scale step after
+       sampling forward-biases the drain junction on the top plate at
+       ff/85 C and loses 7.5 to 14.5 LSB.
+     - serious
+     - The p-well follows the input only while tracking and is pulled to VSSA
+       while holding.
+     - ``hold_droop`` bench, row ``hold_droop`` (0.25 LSB)
+   * - R5
+     - An inverter on CLK ahead of the gating draws about 0.36 uA at
+       ff/1.98 V in power-down with the clock running.
+     - serious
+     - The first gate of ``clkgen`` is a NOR of CLK and PD with the PD device
+       at the rail.
+     - ``powerdown`` bench with CLK running
+   * - R6
+     - The threshold budget left out the latch: with a stage gain of about
+       1.2 the threshold error reaches 53.6 mV against the 45 mV row.
+     - serious
+     - Input pair of 16 fingers 1/0.5 um, branches 10/5/5, latch nfet at least
+       2/0.5 and pfet at least 4/0.5, budget 33.5 mV.
+     - ``tcc_threshold`` rows, 30 samples at each corner
+   * - R7
+     - Whole-converter transients with full calibration, three corners and
+       mismatch rows cost 330 to 950 CPU minutes, far over the CI aim.
+     - serious
+     - CAL_AVG is a parameter (8 in the product, 1 in whole-converter
+       benches); thresholds found by bisection; faults on short benches.
+     - CI wall time and CPU time of each bench in the README
+   * - R8
+     - A raw code built from 256 s1 has no value for a kept threshold of 0, so
+       calibrating T = 0 always gives offset 255.5 and CAL_ERR.
+     - minor
+     - raw = 512 + T + 128 s2 + sum + d9/2 with T in {-256, 0, +256}.
+     - controller testbench, calibration of each threshold
+   * - R9
+     - CAL_ERR on each offset against 96 LSB passes e0 = +90, e- = -90 LSB,
+       where correction fails.
+     - minor
+     - CAL_ERR on the adjacent differences, over 112 LSB.
+     - controller testbench (180 LSB apart sets CAL_ERR)
+   * - R10
+     - EN just before a clock edge costs an extra edge; CAL had no
+       synchroniser.
+     - minor
+     - Synchronisation and wake within 7 clocks of the first edge after EN;
+       CAL through two flops and held as a request.
+     - ``wake`` bench (EN 0.1 ns after and before an edge); controller
+       testbench (EN at eight phases)
+   * - R11
+     - VREF's source impedance was not stated; DAC pull-ups with n-well at
+       VDDA lose drive at ss cold.
+     - minor
+     - Benches drive VREF through 20 ohm; driver n-wells at VREF; VREF
+       decoupled on chip.
+     - every whole-converter bench
+   * - 12
+     - A held CAL request after a temperature change, with CAL_AVG = 8 and
+       10 us bursts: the 12 us calibration is aborted at every burst and kept
+       as a request, so no burst ever returns a code.
+     - serious
+     - A calibration aborted by EN drops its request and keeps the old
+       offsets. CAL must be raised again, and EN must stay high until BUSY
+       falls for a calibration to complete.
+     - controller testbench, four 10 us bursts after a request
+   * - 13
+     - The latch's own kT/C noise reaches the input divided only by the
+       stage gain of about 1.2 and was missing from the 250 uV comparator
+       entry; with it the ENOB falls to about 8.9 bits.
+     - serious
+     - The 250 uV limit holds for stage, reset and latch noise together,
+       referred to the input through the simulated gain.
+     - ``tcc_noise`` bench, row ``tcc_noise`` (estimate from .noise)
