@@ -4,7 +4,7 @@
 
 .subckt sampler VINP VINN TOPP TOPN TRK CALS PD VDDA VSSA
 
-* ---- Control inputs ------------------------------------------------------------
+* ---- Control inputs ----------------------------------------------------------
 
 XTRKN  trk_b    TRK      VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
 XTRKP  trk_b    TRK      VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -32,10 +32,19 @@ XHOP   hold     track    VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.
 * input through the still conducting bottom-plate switch.
 XDLN   track_late hold   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gates set the delay
 XDLP   track_late hold   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 40 fF, keeps the kick from hold below 0.11 V
+
+* well pull-down, early release
 XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLN2  hold_late track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLP1  hold_late_s track VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XHLP2  hold_late track_late hold_late_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* The bottom plate is released late when tracking starts, once the bottom-plate
+* switch has closed. Released with the well, it floated while the gate took its
+* charge and fell 0.29 V below VSSA at ff.
+XBHN   bottom_hold track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBHP   bottom_hold track_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * join = CALS and not PD
 XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -45,7 +54,7 @@ XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ---- Bootstrapped switch, positive side -------------------------------------------
+* ---- Bootstrapped switch, positive side --------------------------------------
 
 XSWP   TOPP     gate_p   VINP  well_p sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron below 150 ohm at ss, cold, 1.62 V
 XBOTP  boot_bot_p gate_p VINP  well_p sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lifts the boot capacitor onto the input
@@ -55,7 +64,7 @@ XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten 
 
 * boot capacitor charge and power-down reset
 XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
-XBDP1  boot_bot_p hold_late bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
+XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
 XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
 
@@ -75,11 +84,13 @@ XGDP1  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=
 XGDP2  clamp_p  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XGCP   clamp_p  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* The clamp island junction (about 5 fF) is left out: it sits at zero bias while
-* tracking, where the kit diode stops the transient with a too-small timestep.
-XDWP   well_p   VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26 $ switch p-well in the deep n-well
+* The p-well junctions to the deep n-well (switch wells about 16 fF, clamp
+* islands about 5 fF) are left out. The kit diode on a well node stalled the
+* transient with a too-small timestep as the gate boosted. The junctions stay
+* reverse biased in every mode, and their leakage runs from VDDA to VSSA
+* without touching a top plate.
 
-* ---- Bootstrapped switch, negative side -------------------------------------------
+* ---- Bootstrapped switch, negative side --------------------------------------
 
 XSWN   TOPN     gate_n   VINN  well_n sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron below 150 ohm at ss, cold, 1.62 V
 XBOTN  boot_bot_n gate_n VINN  well_n sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ lifts the boot capacitor onto the input
@@ -89,7 +100,7 @@ XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten 
 
 * boot capacitor charge and power-down reset
 XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
-XBDN1  boot_bot_n hold_late bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
+XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
 XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
 
@@ -108,12 +119,10 @@ XGDN1  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=
 XGDN2  clamp_n  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XGCN   clamp_n  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XDWN   well_n   VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26 $ switch p-well in the deep n-well
-
 * deep n-well to substrate
 XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
 
-* ---- Calibration join -------------------------------------------------------------
+* ---- Calibration join --------------------------------------------------------
 
 XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.3 kOhm at mid-rail, ss, cold
 XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58

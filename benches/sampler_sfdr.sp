@@ -1,6 +1,6 @@
 Sugtar sampler SFDR bench
 * ==============================================================================
-* sampler_sfdr.sp : sampler pair distortion, on-resistance and power
+* sampler_sfdr.sp : sampler distortion, on-resistance and power
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -10,17 +10,12 @@ Sugtar sampler SFDR bench
 
 .param fin=968.75k amp=0.2375 period=500n width=93.75n edge=0.2n delay=20n
 
-* ---- Supplies ------------------------------------------------------------------
+* ---- Supplies ----------------------------------------------------------------
 
 VDDA  vdda  0 {vdd}
 VDDR  vddr  0 {vdd}
 
-* ---- Sampler under test ------------------------------------------------------------
-
-VSP   srcp  0 SIN({vcm} {amp} {fin} 0 0 0)
-VSN   srcn  0 SIN({vcm} {-amp} {fin} 0 0 0)
-RSP   srcp  vinp 1k
-RSN   srcn  vinn 1k
+* ---- Controls ----------------------------------------------------------------
 
 VTRK  trk_src 0 PULSE(0 {vdd} {delay} {edge} {edge} {width-edge} {period})
 RTRK  trk_src trk 200
@@ -29,9 +24,16 @@ RCAL  cal_src cals 200
 VPD   pd_src  0 0
 RPD   pd_src  pd 200
 
+* ---- Sampler under test ------------------------------------------------------
+
+VSP   srcp  0 SIN({vcm} {amp} {fin} 0 0 0)
+VSN   srcn  0 SIN({vcm} {-amp} {fin} 0 0 0)
+RSP   srcp  vinp 1k
+RSN   srcn  vinn 1k
+
 XSAMP vinp vinn topp topn trk cals pd vdda 0 sampler
 
-* capacitor DAC top plate stand-in (5.35 pF) and comparator input (53 fF)
+* capacitor DAC top plate (5.35 pF) and comparator input (53 fF)
 XLP1  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP2  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP3  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -49,76 +51,122 @@ XLN6  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN7  topn 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XLN8  topn 0 sky130_fd_pr__cap_mim_m3_1 w=5  l=5
 
-* ---- On-resistance fixture ---------------------------------------------------------
+* ---- On-resistance fixture ---------------------------------------------------
 
 * A second sampler on its own supply sees six input levels in its first six
-* tracks. Each top plate is forced 10 mV above its input, and the switch
-* current late in the track gives the on-resistance.
+* tracks. Each top plate is pulled 100 mV above its input level through 10 kOhm,
+* so about 9 uA crosses the closed switch. An ideal source on the top plate
+* stalled the transient when the gate was boosted, so the plate is never forced.
 VRP   rsrcp 0 PWL(0 0.65 300n 0.65 301n 0.75 800n 0.75 801n 0.85 1300n 0.85 1301n 0.95
 +                 1800n 0.95 1801n 1.05 2300n 1.05 2301n 1.15)
 VRN   rsrcn 0 PWL(0 1.15 300n 1.15 301n 1.05 800n 1.05 801n 0.95 1300n 0.95 1301n 0.85
 +                 1800n 0.85 1801n 0.75 2300n 0.75 2301n 0.65)
 RRP   rsrcp rinp 1k
 RRN   rsrcn rinn 1k
-VFP   rtopp rsrcp 10m
-VFN   rtopn rsrcn 10m
+VFP   rpullp rsrcp 0.1
+VFN   rpulln rsrcn 0.1
+RFP   rpullp rtopp 10k
+RFN   rpulln rtopn 10k
+XCRP  rtopp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCRN  rtopn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 XRON  rinp rinn rtopp rtopn trk cals pd vddr 0 sampler
 
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 .control
-save v(topp) v(topn) i(vdda) v(rinp) v(rinn) v(rtopp) v(rtopn) i(vfp) i(vfn)
-tran 0.1n 33.12u 0 0.5n
+set num_threads=1
+save v(topp) v(topn) i(vdda) v(rinp) v(rinn) v(rtopp) v(rtopn) v(rpullp) v(rpulln)
+tran 0.1n 32.8u 0 0.5n
 
-* ---- Held samples ----------------------------------------------------------------
+let stop_time = 32.8u
+let reached = time[length(time) - 1]
+if reached < stop_time - 1n
+  echo transient stopped early at $&reached
+  quit 1
+end
 
-let diff = v(topp) - v(topn)
+* ---- Held samples ------------------------------------------------------------
+
+* Each sample is read 100 ns into its hold, after the switch has opened and
+* before the next track. The first two conversions are left out.
 let held = vector(64)
 let fails = 0
 let k = 0
 while k < 64
   let when = 20n + 93.75n + 100n + (k + 2) * 500n
-  let value = -999
-  meas tran value find diff at=$&when
-  if value = -999
+  let held_p = -999
+  let held_n = -999
+  meas tran held_p find v(topp) at=$&when
+  meas tran held_n find v(topn) at=$&when
+  if held_p = -999 or held_n = -999
     let fails = fails + 1
   end
-  let held[k] = value
+  let held[k] = held_p - held_n
   let k = k + 1
 end
-wrdata sampler_samples.txt held
+if fails > 0
+  echo held sample measures failed: $&fails
+  quit 1
+end
 
-* ---- On-resistance -----------------------------------------------------------------
+* ---- On-resistance -----------------------------------------------------------
 
 let ron = vector(12)
 let k = 0
 while k < 6
   let when = 20n + 85n + k * 500n
-  let cur = 0
-  meas tran cur find i(vfp) at=$&when
-  meas tran vtop find v(rtopp) at=$&when
-  meas tran vin find v(rinp) at=$&when
-  let ron[k] = (vtop - vin) / (-cur)
-  let cur = 0
-  meas tran cur find i(vfn) at=$&when
-  meas tran vtop find v(rtopn) at=$&when
-  meas tran vin find v(rinn) at=$&when
-  let ron[k + 6] = (vtop - vin) / (-cur)
+  let top = -999
+  let input = -999
+  let pull = -999
+  meas tran top find v(rtopp) at=$&when
+  meas tran input find v(rinp) at=$&when
+  meas tran pull find v(rpullp) at=$&when
+  let ron[k] = 1e4 * (top - input) / (pull - top)
+  if top = -999 or input = -999 or pull = -999
+    let fails = fails + 1
+  end
+  let top = -999
+  let input = -999
+  let pull = -999
+  meas tran top find v(rtopn) at=$&when
+  meas tran input find v(rinn) at=$&when
+  meas tran pull find v(rpulln) at=$&when
+  let ron[k + 6] = 1e4 * (top - input) / (pull - top)
+  if top = -999 or input = -999 or pull = -999
+    let fails = fails + 1
+  end
   let k = k + 1
 end
-echo on-resistance by level, positive then negative side
-print ron
+if fails > 0
+  echo on-resistance measures failed: $&fails
+  quit 1
+end
 let track_ron_ohm = vecmax(ron)
 
-* ---- Supply power over 64 conversions ----------------------------------------------
+* ---- Supply power ------------------------------------------------------------
 
-meas tran supply avg i(vdda) from=1u to=33u
+let supply = 999
+meas tran supply avg i(vdda) from=1u to=32.5u
+if supply = 999
+  echo supply measure failed
+  quit 1
+end
 let power_uw = -supply * supply_volts * 1e6
 
-if fails > 0
-  echo held sample measures failed: $&fails
-end
+* ---- Sample file and figures -------------------------------------------------
+
+* A short vector printed or written inside the transient plot comes out against
+* the time scale, so the results are copied into a plot of their own first.
+set transient_plot = $curplot
+setplot new
+let samples = {$transient_plot}.held
+let ron = {$transient_plot}.ron
+let track_ron_ohm = {$transient_plot}.track_ron_ohm
+let power_uw = {$transient_plot}.power_uw
+wrdata sampler_samples.txt samples
+echo on-resistance by level, positive then negative side
+print ron
 print track_ron_ohm power_uw
 .endc
 
