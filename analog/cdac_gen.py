@@ -2,12 +2,12 @@
 # ==============================================================================
 # cdac_gen.py : writes the capacitor DAC netlist
 # ==============================================================================
-"""Write analog/cdac.sp, the differential top-plate sampling capacitor DAC.
+"""Type out the differential top-plate capacitor DAC netlist on standard output.
 
-Run from any folder: python3 analog/cdac_gen.py
+python3 analog/cdac_gen.py > analog/cdac.sp
 """
 
-from pathlib import Path
+import sys
 
 # ---- Array plan ----------------------------------------------------------------
 
@@ -130,6 +130,4 @@ def netlist():
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent / "cdac.sp"
-    target.write_text(netlist())
-    print(f"wrote {target}")
+    sys.stdout.write(netlist())

@@ -30,6 +30,7 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vinp_src) v(vinn_src) trk done cmp xcore.ckc xcore.topp xcore.topn thr2 thr1 thr0

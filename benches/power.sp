@@ -22,6 +22,7 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 .control
+set num_threads=1
 save i(vdda) i(vref_src) vref vdda
 tran 0.2n 1950n
 let pvdda = -v(vdda)*i(vdda)

@@ -21,6 +21,7 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 .control
+set num_threads=1
 save i(vdda) i(vref_src)
 tran 0.2n 1010.15n
 meas tran ivdda avg i(vdda) from=510.15n to=1010.15n

@@ -28,6 +28,7 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save en done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -10,6 +10,10 @@
 .include ../../analog/clkgen.sp
 .include ../../analog/sugtar_core.sp
 
+* ---- Integration method --------------------------------------------------------
+* Gear integration, which the figures of these benches were made with
+.option method=gear
+
 * ---- Supplies and reference ----------------------------------------------------
 vdda     vdda     0 {vdd}
 vref_src vref_src 0 {vref}

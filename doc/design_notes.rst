@@ -1,0 +1,180 @@
+===================
+Sugtar design notes
+===================
+
+Each note records a design failure met while building Sugtar: what failed, its
+cause and the fix. Figures come from the run named in the note.
+
+1. Controller
+=============
+
+1.1 Held calibration request restarted on every wake
+----------------------------------------------------
+
+Failed
+   With offsets stored, a CAL request followed by enable bursts shorter than a
+   calibration (24 conversions at CAL_AVG = 8) never returned a code. Each
+   burst started the held calibration, EN fell before it ended, and the request
+   stayed for the next burst.
+
+Cause
+   The request was cleared only when a calibration completed.
+
+Fix
+   The request is cleared when a calibration starts. An aborted calibration
+   keeps the old offsets, and the hub must raise CAL again to recalibrate.
+   The burst case in ``tests/logic/sugtar_ctrl_tb.sv`` failed on the old logic
+   and passes now.
+
+1.2 Bridged controller outputs one nanosecond late
+--------------------------------------------------
+
+Failed
+   In the first co-simulation every controller output moved 1 ns after the
+   clock edge, which ate into the DAC settling half-period.
+
+Cause
+   The XSPICE ``d_cosim`` model defaults its output delay to 1 ns.
+
+Fix
+   ``delay=300p`` on the controller model, near the clock-to-output time of the
+   sky130_fd_sc_hd flops, and explicit delays on every bridge.
+
+1.3 Synthesis check refused the mapped netlist
+----------------------------------------------
+
+Failed
+   ``check -assert`` in Yosys stopped on every mapped cell as an unknown
+   module.
+
+Cause
+   The Liberty cells were not declared to Yosys before the check.
+
+Fix
+   The library is read with ``read_liberty -lib`` ahead of the design.
+
+2. Whole converter
+==================
+
+2.1 Transient stalled in a track
+--------------------------------
+
+Failed
+   ``adc_dc`` at tt stopped with "timestep too small" 30 to 50 ns into a
+   track phase (at 479 ns, 497 ns, 951 ns and 1449 ns in four runs with the
+   trapezoidal rule or Gear, with and without a 2 ns step limit).
+
+Cause
+   The kit's well diodes of the sampler (note 4.1). A scratch copy without
+   them ran the whole record.
+
+Fix
+   The sampler's well diodes are left out (note 4.1). The converter benches
+   use Gear integration.
+
+2.2 Missing controller build ran silently
+-----------------------------------------
+
+Failed
+   A scratch copy of the converter deck, run without the compiled controller,
+   printed only two warnings from ``d_cosim`` and simulated on with no
+   controller.
+
+Cause
+   ``d_cosim`` treats a missing simulator file as a model with no ports.
+
+Fix
+   Every converter bench is judged by its post script, which fails when no
+   conversion finishes (no DONE pulse), and the benches are run only through
+   ``signoff``, which copies the built controller into each run folder.
+
+3. Build
+========
+
+3.1 DAC netlist compared against an empty file
+----------------------------------------------
+
+Failed
+   ``make build`` stopped at the comparison of the generated DAC netlist.
+
+Cause
+   The generator wrote ``analog/cdac.sp`` itself while the Makefile compared
+   its standard output.
+
+Fix
+   The generator writes only to standard output.
+
+4. Sampler
+==========
+
+4.1 Stall at the first gate boost
+---------------------------------
+
+Failed
+   ``sampler_sfdr`` stopped with "timestep too small" at 20.7 ns, as the first
+   gate boost began. The converter benches stalled the same way in later
+   tracks.
+
+Cause
+   The kit's p-well to deep n-well diodes on the switch wells. The node named
+   in the message was only where the step control gave up.
+
+Fix
+   The two well diodes (about 16 fF each) are left out of the schematic, with
+   the reason beside the well nodes. The deep n-well to substrate diode stays.
+   The extracted cell will carry these junctions.
+
+4.2 A failed transient printed a plausible figure
+-------------------------------------------------
+
+Failed
+   After an aborted transient the sampler bench still printed an
+   on-resistance of 11 ohm.
+
+Cause
+   ngspice goes on into ``.control`` after a failed ``tran``, and a failed
+   ``meas`` keeps its old value.
+
+Fix
+   The sampler decks check the last time point and every measure and quit with
+   an error on any failure.
+
+4.3 Held samples written against the time scale
+-----------------------------------------------
+
+Failed
+   ``wrdata`` of the 64 held samples inside the transient plot wrote values
+   against the time vector.
+
+Fix
+   The samples are copied into a new plot before they are written.
+
+4.4 Droop window ran into the next track
+----------------------------------------
+
+Failed
+   The first droop window ended 420 ns after the switches opened and read
+   912 LSB.
+
+Cause
+   The hold lasts 406.25 ns, so the end point fell in the next track.
+
+Fix
+   The window ends at the end of clock 13.
+
+4.5 Delay node and boot bottom plate below ground at ff
+-------------------------------------------------------
+
+Failed
+   At ff the delayed track node undershot to -0.59 V, 2.39 V from VDDA, when
+   hold fell, and the boot bottom plate fell to -0.29 V when tracking started.
+
+Cause
+   The gate kick of the long-channel delay inverter into about 5 fF, and a
+   bottom plate released together with the well, floating while the gate took
+   its charge.
+
+Fix
+   A 4 x 4 um MIM (about 40 fF) on the delay node, and a separate release of
+   the bottom plate once its switch has closed. The excursions are now
+   -0.10 V and -0.08 V.
