@@ -36,11 +36,14 @@ $(BUILD)/rtl/sugtar_ctrl.json: rtl/sugtar_ctrl.sv
 	  abc -liberty $(HD_LIB); \
 	  opt_clean; check -assert; stat; write_json $@"
 
-# The DAC netlist is typed out by its generator; a stale copy fails the build.
+# The DAC and TCC stage netlists are typed out by their generators; a stale
+# copy fails the build.
 generated:
 	mkdir -p $(BUILD)/analog
-	$(PYTHON) analog/cdac_gen.py > $(BUILD)/analog/cdac.sp
-	cmp $(BUILD)/analog/cdac.sp analog/cdac.sp
+	for block in cdac tcc_stage; do \
+	  $(PYTHON) analog/$${block}_gen.py > $(BUILD)/analog/$$block.sp || exit 1; \
+	  cmp $(BUILD)/analog/$$block.sp analog/$$block.sp || exit 1; \
+	done
 
 # ---- Tests and sign-off --------------------------------------------------------
 test: build pytest signoff
