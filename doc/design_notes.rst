@@ -178,3 +178,95 @@ Fix
    A 4 x 4 um MIM (about 40 fF) on the delay node, and a separate release of
    the bottom plate once its switch has closed. The excursions are now
    -0.10 V and -0.08 V.
+
+5. TCC comparator
+=================
+
+5.1 Stage collapsed at release
+------------------------------
+
+Failed
+   The first stage (1.5 pF tail capacitor, switches on the drains, drains at
+   0 V through reset) gave threshold errors of -77, +25 and +120 mV at tt.
+
+Cause
+   At release X and Y were dumped into the tail in 0.2 ns, and the branch gates
+   were kicked by 60 to 90 mV during the decision.
+
+Fix
+   Drains tied to X and Y, the tail left floating through reset, and a
+   current-limiting tail device gated by CKC.
+
+5.2 Offset followed the held decision
+-------------------------------------
+
+Failed
+   The mid threshold sat 25 mV off, and about 11 mV off after fix 5.1.
+
+Cause
+   The NAND hold on the latch outputs loaded one output more while CMPB was
+   high.
+
+Fix
+   Equal inverters on both latch outputs drive a NOR hold.
+
+5.3 Weak inversion in the unit fingers
+--------------------------------------
+
+Failed
+   With 1/0.5 um fingers the thresholds compressed by about 30 mV and the
+   VRH-driven branches carried about 17 times the current at code 100, which
+   gave 871 uV of noise.
+
+Cause
+   At the stage's current 1/0.5 um fingers integrate in weak inversion, where
+   the current follows the sinh law rather than the width ratio.
+
+Fix
+   0.42/2 um fingers, about ten times deeper in inversion.
+
+5.4 Gate switches failed at ss, cold
+------------------------------------
+
+Failed
+   At ss/1.62 V/-40 C the switches that passed VRH to the branch gates were
+   nearly off, the gates kept a 115 mV kick through the decision and the
+   +/-1/4 thresholds missed by 135 mV or more.
+
+Fix
+   The branch gates are tied to VRH and VRL and THR steers the branch drains
+   through cascode switches. The cascodes cost about 5 % of branch weight,
+   which 15 input fingers (not 16) make up.
+
+5.5 Noise referred to the source
+--------------------------------
+
+Failed
+   The first noise bench referred the noise to the source behind 1 kohm and
+   5.4 pF and read 3 to 4 mV.
+
+Cause
+   The source filter made the gain fall above 30 MHz, which inflated the
+   referred noise.
+
+Fix
+   The noise is referred to the top-plate difference through the gain that
+   the transient measures.
+
+5.6 Noise above its budget
+--------------------------
+
+Failed
+   ``tcc_noise`` estimates 571 uV at tt (stage 501, reset 113, latch 249 uV)
+   against 250 uV. Larger node capacitors gave 399 uV at 1.55 pJ (10 x 10 um)
+   and 392 uV at 2.4 pJ (14 x 14 um with a wider tail).
+
+Cause
+   X and Y discharge fully each decision, and the latch fires once they fall
+   about 0.45 V, so the stage gain stays at 2.5 to 3.4 and the latch's own
+   noise is hardly divided.
+
+Fix
+   None yet. The row is pending. The charge-limited integration of the plan,
+   with a latch that fires on a partial swing or a stage gain above about 6,
+   is the next attempt.

@@ -5,7 +5,8 @@
 """Usage: plot_adc_dc.py RUN_FOLDER OUTPUT.png [CONVERSION]
 
 Plots the top plates, their common mode, the comparator clock and the decisions
-of one code conversion (0 is the first of the eight DC inputs)."""
+of one code conversion (0 is the first of the eight DC inputs). Dots mark the
+values 0.5 ns before each comparator clock edge."""
 
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 from sugtar.measure.bench import logic_level
 from sugtar.measure.waves import crossings, read_table
@@ -30,13 +32,24 @@ def main(folder, output, number=0):
     time = (table["time"][keep] - begin) * 1e9
     top_p, top_n = table["topp"][keep], table["topn"][keep]
     mode = (top_p + top_n) / 2
+    difference = top_p - top_n
+
+    # Values 0.5 ns before each comparator clock rises, where the decision is taken
+    fires = crossings(table["time"], table["ckc"], level)
+    fires = fires[(fires > begin) & (fires < end)] - 0.5e-9
+    instants = (fires - begin) * 1e9
+    at_fire = lambda signal: np.interp(fires, table["time"][keep], signal)
+    reference = at_fire(mode)[0]
 
     figure, axes = plt.subplots(4, 1, figsize=(7, 7), sharex=True)
-    axes[0].plot(time, (top_p - top_n) * 1e3)
+    axes[0].plot(time, difference * 1e3)
+    axes[0].plot(instants, at_fire(difference) * 1e3, "o", markersize=3, label="at each decision")
+    axes[0].legend(loc="lower right", fontsize=7)
     axes[0].set_ylabel("TOPP-TOPN (mV)")
-    axes[1].plot(time, (mode - mode[-1]) * 1e3)
+    axes[1].plot(time, (mode - reference) * 1e3)
+    axes[1].plot(instants, (at_fire(mode) - reference) * 1e3, "o", markersize=3)
     axes[1].set_ylabel("common mode (mV)")
-    axes[1].set_ylim(-3, 3)
+    axes[1].set_ylim(-8, 4)
     axes[2].plot(time, table["ckc"][keep], label="CKC")
     axes[2].plot(time, table["trk"][keep], label="TRK")
     axes[2].legend(loc="upper right", fontsize=7)

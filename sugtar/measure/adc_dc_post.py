@@ -59,7 +59,7 @@ def common_mode_mv(table, level):
         window = fires[(fires > done - 13 * PERIOD) & (fires < done)]
         if len(window) != 11:
             raise MeasureError(f"{len(window)} comparator clocks in the conversion before {done * 1e9:.1f} ns, 11 expected")
-        values = [value_at(time, mode, fire - 0.5e-9) for fire in window[1:]]
+        values = [value_at(time, mode, fire - 0.5e-9) for fire in window]
         spread = max(spread, np.ptp(values))
     return spread * 1e3
 
