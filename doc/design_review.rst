@@ -125,3 +125,77 @@ in ``signoff/pending`` until it runs.
      - The 250 uV limit holds for stage, reset and latch noise together,
        referred to the input through the simulated gain.
      - ``tcc_noise`` bench, row ``tcc_noise`` (estimate from .noise)
+
+3. Review of the comparator as built
+====================================
+
+The TCC stage was rebuilt during design (unit fingers of 0.42/2 um, 15 input
+fingers, branch gates tied to VRH and VRL with THR steering the branch drains,
+a current-limiting tail device in place of the tail capacitor, equal buffers
+and a NOR hold on the latch). The sampler's well diodes were left out of the
+schematic, and the converter benches use Gear integration. This change was
+read against the specification and the plan by a reviewer who had no part in
+it, with short scratch decks of the reviewer's own to check numbers. The table
+lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The comparator noise estimate of 571 uV, put into the noise budget,
+       gives 656 uV in all and an ENOB of 8.71 bits at tt, under the 9.0 row.
+       Latch and reset noise alone (273 uV) exceed 250 uV, because the gain
+       at the firing instant stays near 2.7 whatever the X/Y capacitance.
+     - fatal
+     - Not fixed yet. The gain at the firing instant must reach about 5
+       (X/Y falling further before the latch fires, or a larger input share),
+       then the node capacitance is sized for at most 250 uV.
+     - ``tcc_noise`` row (pending, 571 uV); ``enob`` row on the model
+       (pending)
+   * - C2
+     - 1.06 pJ a decision against 0.9 pJ, 23.2 uW for stage and latch
+       against 20 uW, because X/Y discharge fully after the latch decides.
+       The 60 uW row still holds.
+     - minor
+     - Not fixed yet; it goes with the fix of C1.
+     - ``tcc_noise`` prints ``energy_pj`` and ``power_uw``; ``power`` row
+   * - C3
+     - The +/-1/4 thresholds move by about 1.85 mV per mV of top-plate common
+       mode against (VRH + VRL)/2; the block bench holds the input common mode
+       at exactly 0.9 V. A 24 mV common-mode difference uses up the 45 mV row.
+     - minor
+     - Calibration removes the static part. A common-mode budget of 5 mV and
+       the VRL gate load in the refgen ratio are open.
+     - ``adc_dc`` at tt: calibration found the kept thresholds at -266.5 and
+       +264.7 mV with the top plates 10 mV under 0.9 V
+   * - C4
+     - 15 input fingers a side cannot form an exact common centroid in a full
+       array with an even side.
+     - minor
+     - An odd by odd array with dummies when the pair is drawn.
+     - layout, not drawn yet (pending)
+   * - C5
+     - The p-well to deep n-well junctions (about 16 fF each) are missing from
+       the schematic. A copy of the kit's diode model with its series
+       resistance at zero ran cleanly in a scratch deck.
+     - minor
+     - Not fixed yet.
+     - pending (``sampler_well_junction``)
+   * - C6
+     - Fast and hot at low supply (ff, 1.62 V, 85 C) has not been run.
+     - minor
+     - Run each block's shortest bench at the crossings.
+     - pending (``crossings``)
+
+The reviewer found these parts holding: the kickback onto VRL (13.6 fC a
+decision, recovered in reset), the threshold row at tt and ff, the drain
+steering and its timing, the 15:20 finger ratio, the tail and precharge levels
+after reset at each corner, the power-down leakage of stage and latch, the SR
+hold and the decision time. The boot capacitor's release order was not
+checked.
