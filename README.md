@@ -56,7 +56,63 @@ CAL must be raised again.
 
 ## 3. Results
 
-RESULTS
+The figures below come from `signoff sim signoff/sugtar.toml BENCH --corner
+tt_1v80_27c`, one bench at a time on the schematics with estimated wire loads.
+The whole-converter benches (`adc_dc`, `wake`, `power`, `powerdown`) run the
+controller RTL in Icarus through `d_cosim`, built with CAL_AVG = 1 (one
+conversion a threshold, since transients carry no noise). CPU time is user
+plus system time of that `signoff sim` command at tt, for all 30 mismatch
+samples where a row has them. The slow and fast corners are run by CI.
+
+| Row | Limit | Figure at tt | Source | CPU at tt |
+|---|---|---|---|---|
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.39 LSB | schematic | 133 s |
+| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 93 s |
+| first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | schematic | (same run) |
+| analog_power (`power.analog_uw`) | at most 60 uW | 35.7 uW (VDDA 30.2, VREF 5.6) | schematic | 44 s |
+| powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 4.7 nA at tt | schematic | 14 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 109.4 dB | schematic | 37 s |
+| tcc_threshold_low, _mid, _high | within 45 mV, mean and 3 sigma of 30 samples | -17.5, -13.8, +18.8 mV | schematic | 893 s |
+| tcc_noise (project row) | at most 250 uV | 571 uV, not met (estimate from .noise) | schematic | 7 s |
+| hold_droop (project row) | at most 0.25 LSB | 0 LSB (below the simulator's resolution) | schematic | 2 s |
+| lsb_size (project row) | within 3 % | +0.19 % | schematic | 25 s |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
+| enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model | |
+
+The comparator decides in 6.7 to 6.9 ns at 1 LSB over the 30 samples, and
+costs 1.06 pJ a decision (23.2 uW at 2 MS/s). The sampler's on-resistance is
+102 ohm at tt and its power 0.9 uW. The DAC's 128 LSB move settles to 1/4 LSB
+in 1.5 ns. The hold droop reads zero because the switch model carries almost
+no drain-source capacitance when off, so that row will mean more on the
+extracted cell.
+
+`adc_dc` first calibrates, which converts zero input (CALS shorts the top
+plates) through each kept threshold. The calibration found the comparator's
+thresholds at -266.5, +1.0 and +264.7 mV. Then it converts the eight DC inputs
+of the plan. The table lists its codes with the ideal code 512 + 1024 vin / VREF.
+
+| Input (V) | Code | Ideal | Quarter of the input | Quarter searched |
+|---|---|---|---|---|
+| -0.450 | 52 | 51.2 | 0 | 0 |
+| -0.255 | 251 | 250.9 | 0 | 1 |
+| -0.245 | 261 | 261.1 | 1 | 1 |
+| -0.005 | 506 | 506.9 | 1 | 1 |
+| +0.005 | 517 | 517.1 | 2 | 2 |
+| +0.245 | 762 | 762.9 | 2 | 2 |
+| +0.255 | 772 | 773.1 | 3 | 2 |
+| +0.450 | 971 | 972.8 | 3 | 3 |
+
+The inputs -0.255 V and +0.255 V took the neighbouring quarter in the coarse
+steps and still gave the right code through the redundant bit. The top-plate
+common mode 0.5 ns before each of the 11 decisions of every code conversion
+stays within 0.52 mV. The picture shows the conversion of -0.255 V: each
+decision (dots) is taken after the top plates have settled. The comparator's
+kickback dips the common mode by about 6 mV while it evaluates and the dip
+recovers in reset, before the next decision.
+
+![adc_dc at tt, one conversion](doc/plots/adc_dc_tt.png)
+
+CI_TIMES
 
 ## 4. Building and testing
 
