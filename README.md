@@ -112,7 +112,28 @@ recovers in reset, before the next decision.
 
 ![adc_dc at tt, one conversion](doc/plots/adc_dc_tt.png)
 
-CI_TIMES
+### 3.1 All three corners
+
+`.ci/run` on a clean clone of this tree took 510 s of wall time on 8 cores
+(`make test`: build, pytest and `signoff run signoff/sugtar.toml` at the three
+corners, the threshold rows with 30 mismatch samples at each). It ended in
+SIGNOFF OPEN, with only pending rows failing. The worst figure of each row over
+the corners, from that run, is in the table below (schematics).
+
+| Row | Worst figure | Corner |
+|---|---|---|
+| conversion (`adc_dc.fit_err_lsb`) | 0.64 LSB | ff_1v98_85c |
+| first_code_time | 719.1 ns | ss_1v62_m40c |
+| first_code_error | 1 LSB | ff_1v98_85c |
+| powerdown_current | 374.6 nA | ff_1v98_85c |
+| sampler_sfdr | 103.0 dB | ss_1v62_m40c |
+| tcc_threshold_low, _mid, _high | -26.0, -13.9, +27.5 mV | ff, ss, ff |
+| hold_droop | 0.0002 LSB | ff_1v98_85c |
+| lsb_size | +0.44 % | ss_1v62_m40c |
+
+Rows not met or not built yet, and parts of the specification still to build
+(layouts, the model, the controller's flow, planted faults, the datasheet), are
+listed with their reasons in `signoff/pending`.
 
 ## 4. Building and testing
 
