@@ -9,6 +9,8 @@ python3 analog/cdac_gen.py > analog/cdac.sp
 
 import sys
 
+from device_lines import mos
+
 # ---- Array plan ----------------------------------------------------------------
 
 WEIGHTS = [128, 128, 64, 32, 16, 8, 4, 2, 1]  # bit 8 down to bit 0, in LSB
@@ -25,20 +27,10 @@ MIM = "sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
 
 # ---- Device lines ----------------------------------------------------------------
 
-def mos(name, drain, gate, source, bulk, kind, width, reason, fingers=1, length=0.15):
-    """One kit MOS line with 0.29 um diffusion extensions and a size reason."""
-    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
-    area = width * 0.29
-    perimeter = 2 * (width + 0.29 * fingers)
-    finger_text = f" nf={fingers}" if fingers > 1 else ""
-    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g}{finger_text}"
-            f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
-
-
 def inverter(name, out, inp, supply, ground, well, wn, wp, reason, fingers=1, lp=0.15):
     return [
-        mos(f"XMP{name}", out, inp, supply, well, "p", wp, reason, fingers, lp),
-        mos(f"XMN{name}", out, inp, ground, "VSSA", "n", wn, reason),
+        mos(f"XMP{name}", out, inp, supply, well, "p", wp, lp, reason, fingers),
+        mos(f"XMN{name}", out, inp, ground, "VSSA", "n", wn, reason=reason),
     ]
 
 

@@ -9,6 +9,8 @@ python3 analog/tcc_stage_gen.py > analog/tcc_stage.sp
 
 import sys
 
+from device_lines import mos
+
 # ---- Sizes ---------------------------------------------------------------------
 
 INPUT_FINGERS = 15     # a side; the cascoded branches lose about 5 % of their weight
@@ -17,14 +19,6 @@ FINGER_W, FINGER_L = 0.42, 2
 TAIL_W, TAIL_L = 1.5, 1
 NODE_CAP_SIDE = 5.3    # um, MIM on X and on Y
 SWITCH_W_PER_FINGER = 0.3
-
-
-def mos(name, drain, gate, source, bulk, kind, width, length, reason=""):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * width + 0.58, 4)
-    line = (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w={width:g} l={length:g}"
-            f" ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-    return line + (f" $ {reason}" if reason else "")
 
 
 def ruled(title):
@@ -42,9 +36,9 @@ def netlist():
         ".subckt tcc_stage TOPP TOPN VRH VRL THR2 THR1 THR0 CKC X Y VDDA VSSA",
         "",
         ruled("Reset"),
-        mos("XMRX", "X", "CKC", "VDDA", "VDDA", "pfet", 1, 0.15, "recharges X within a few ns"),
-        mos("XMRY", "Y", "CKC", "VDDA", "VDDA", "pfet", 1, 0.15),
-        mos("XMEQ", "X", "CKC", "Y", "VDDA", "pfet", 0.5, 0.15),
+        mos("XMRX", "X", "CKC", "VDDA", "VDDA", "p", 1, 0.15, "recharges X within a few ns"),
+        mos("XMRY", "Y", "CKC", "VDDA", "VDDA", "p", 1, 0.15),
+        mos("XMEQ", "X", "CKC", "Y", "VDDA", "p", 0.5, 0.15),
         "",
         ruled("Integration nodes"),
         f"XCX X VSSA sky130_fd_pr__cap_mim_m3_1 w={NODE_CAP_SIDE:g} l={NODE_CAP_SIDE:g}"
@@ -56,7 +50,7 @@ def netlist():
         "* release moves neither far. Switches on the drains with the tail held at ground",
         "* would dump X/Y into the pairs' gate capacitance in 0.2 ns and kick the branch",
         "* gates by 90 mV during the decision.",
-        mos("XMTL", "tail", "CKC", "VSSA", "VSSA", "nfet", TAIL_W, TAIL_L, "sets the integration to about 4 ns at tt"),
+        mos("XMTL", "tail", "CKC", "VSSA", "VSSA", "n", TAIL_W, TAIL_L, "sets the integration to about 4 ns at tt"),
         "",
         "* Unit fingers are 0.42/2 um rather than 1/0.5 um. At this current 1/0.5 um fingers",
         "* integrate in weak inversion, where the VRH-driven branches carry most of the",
@@ -69,7 +63,7 @@ def netlist():
     out.append(ruled(f"Input pair, {INPUT_FINGERS} unit fingers a side"))
     for side, gate in (("X", "TOPP"), ("Y", "TOPN")):
         for k in range(1, INPUT_FINGERS + 1):
-            out.append(mos(f"XMI{side}{k:02d}", side, gate, "tail", "VSSA", "nfet", FINGER_W, FINGER_L))
+            out.append(mos(f"XMI{side}{k:02d}", side, gate, "tail", "VSSA", "n", FINGER_W, FINGER_L))
         out.append("")
 
     pairs = ((2, BRANCH_FINGERS), (1, BRANCH_FINGERS // 2), (0, BRANCH_FINGERS // 2))
@@ -78,7 +72,7 @@ def netlist():
         for half, reference in (("H", "VRH"), ("L", "VRL")):
             for k in range(1, fingers + 1):
                 out.append(mos(f"XMB{pair}{half}{k:02d}", f"drain{pair}{half.lower()}", reference,
-                               "tail", "VSSA", "nfet", FINGER_W, FINGER_L))
+                               "tail", "VSSA", "n", FINGER_W, FINGER_L))
             out.append("")
 
     out += [
@@ -91,14 +85,14 @@ def netlist():
         width = round(SWITCH_W_PER_FINGER * fingers, 2)
         out += [
             f"* bit {pair}",
-            mos(f"XMT{pair}AN", f"thr{pair}b", f"THR{pair}", "VSSA", "VSSA", "nfet", 0.42, 0.15),
-            mos(f"XMT{pair}AP", f"thr{pair}b", f"THR{pair}", "VDDA", "VDDA", "pfet", 0.84, 0.15),
-            mos(f"XMT{pair}BN", f"thr{pair}t", f"thr{pair}b", "VSSA", "VSSA", "nfet", 0.42, 0.15),
-            mos(f"XMT{pair}BP", f"thr{pair}t", f"thr{pair}b", "VDDA", "VDDA", "pfet", 0.84, 0.15),
-            mos(f"XMS{pair}HX", "X", f"thr{pair}b", f"drain{pair}h", "VSSA", "nfet", width, 0.15),
-            mos(f"XMS{pair}HY", "Y", f"thr{pair}t", f"drain{pair}h", "VSSA", "nfet", width, 0.15),
-            mos(f"XMS{pair}LX", "X", f"thr{pair}t", f"drain{pair}l", "VSSA", "nfet", width, 0.15),
-            mos(f"XMS{pair}LY", "Y", f"thr{pair}b", f"drain{pair}l", "VSSA", "nfet", width, 0.15),
+            mos(f"XMT{pair}AN", f"thr{pair}b", f"THR{pair}", "VSSA", "VSSA", "n", 0.42, 0.15),
+            mos(f"XMT{pair}AP", f"thr{pair}b", f"THR{pair}", "VDDA", "VDDA", "p", 0.84, 0.15),
+            mos(f"XMT{pair}BN", f"thr{pair}t", f"thr{pair}b", "VSSA", "VSSA", "n", 0.42, 0.15),
+            mos(f"XMT{pair}BP", f"thr{pair}t", f"thr{pair}b", "VDDA", "VDDA", "p", 0.84, 0.15),
+            mos(f"XMS{pair}HX", "X", f"thr{pair}b", f"drain{pair}h", "VSSA", "n", width, 0.15),
+            mos(f"XMS{pair}HY", "Y", f"thr{pair}t", f"drain{pair}h", "VSSA", "n", width, 0.15),
+            mos(f"XMS{pair}LX", "X", f"thr{pair}t", f"drain{pair}l", "VSSA", "n", width, 0.15),
+            mos(f"XMS{pair}LY", "Y", f"thr{pair}b", f"drain{pair}l", "VSSA", "n", width, 0.15),
             "",
         ]
     out.append(".ends tcc_stage")
