@@ -72,7 +72,36 @@ Fix
    The sampler's well diodes are left out (note 4.1). The converter benches
    use Gear integration.
 
-2.2 Missing controller build ran silently
+2.2 Codes stuck at the quarter boundaries
+-----------------------------------------
+
+Failed
+   The first complete ``adc_dc`` run at tt gave codes 16, 257, 257, 512, 512,
+   767, 767 and 1008 (fit error 18 LSB).
+
+Cause
+   The first TCC stage put its +/-1/4 thresholds more than 120 mV from their
+   ideal values in the converter, beyond the redundant bit's reach, so the
+   calibration and the fine searches ran to the end of their window
+   (note 5.1).
+
+Fix
+   The rebuilt stage of notes 5.1 to 5.4. The same bench now reads 0.39 LSB.
+
+2.3 Common mode judged without the first decision
+-------------------------------------------------
+
+Failed
+   The common-mode spread of ``adc_dc`` read 0.08 mV while the plot showed
+   the first decision 0.4 mV away from the others.
+
+Cause
+   The post script skipped the first of the 11 comparator clocks.
+
+Fix
+   Every decision is counted. The spread reads 0.52 mV at tt.
+
+2.4 Missing controller build ran silently
 -----------------------------------------
 
 Failed

@@ -79,14 +79,15 @@ samples where a row has them. The slow and fast corners are run by CI.
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
 | enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model | |
 
-The comparator decides in 6.7 to 6.9 ns at 1 LSB over the 30 samples, and
-costs 1.06 pJ a decision (23.2 uW at 2 MS/s). The sampler's on-resistance is
-102 ohm at tt and its power 0.9 uW. The DAC's 128 LSB move settles to 1/4 LSB
-in 1.5 ns. The hold droop reads zero because the switch model carries almost
+The same tt runs on the schematics print these figures too. In
+`tcc_threshold` the comparator decides in 6.7 to 6.9 ns at 1 LSB over the 30
+samples, and in `tcc_noise` it costs 1.06 pJ a decision (23.2 uW at 2 MS/s).
+In `sampler_sfdr` the sampler's on-resistance is 102 ohm and its power 0.9 uW.
+In `cdac_lsb` the DAC's 128 LSB move settles to 1/4 LSB in 1.5 ns. The hold droop reads zero because the switch model carries almost
 no drain-source capacitance when off, so that row will mean more on the
 extracted cell.
 
-`adc_dc` first calibrates, which converts zero input (CALS shorts the top
+In the same tt run of `adc_dc` (schematics), the converter first calibrates, which converts zero input (CALS shorts the top
 plates) through each kept threshold. The calibration found the comparator's
 thresholds at -266.5, +1.0 and +264.7 mV. Then it converts the eight DC inputs
 of the plan. The table lists its codes with the ideal code 512 + 1024 vin / VREF.
