@@ -115,7 +115,7 @@ recovers in reset, before the next decision.
 
 ### 3.1 All three corners
 
-`.ci/run` on a clean clone of this tree took 510 s of wall time on 8 cores
+`.ci/run` on a clean clone of this tree took 494 s of wall time on 8 cores
 (`make test`: build, pytest and `signoff run signoff/sugtar.toml` at the three
 corners, the threshold rows with 30 mismatch samples at each). It ended in
 SIGNOFF OPEN, with only pending rows failing. The worst figure of each row over
