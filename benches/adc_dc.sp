@@ -3,7 +3,6 @@ Sugtar adc_dc: calibration, then eight DC inputs at 2 MS/s
 * adc_dc.sp : whole converter, calibrated codes of eight DC inputs
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.0 vcm=0.9
 .include include/converter.sp
 

@@ -2,7 +2,6 @@ Sugtar cdac testbench: LSB size, common mode and settling
 * ==============================================================================
 * cdac_lsb.sp : capacitor DAC step size, common mode and settling
 * ==============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/cdac.sp
 .param vdd=1.8 vref=1.0 vcm=0.9
 

@@ -3,7 +3,6 @@ Sugtar sampler hold droop bench
 * hold_droop.sp : held charge under a full-scale input step
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/sampler.sp
 .param vdd=1.8 vref=1.0 vcm=0.9
 

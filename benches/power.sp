@@ -3,7 +3,6 @@ Sugtar power: VDDA and VREF power at 2 MS/s
 * power.sp : analog supply and reference power while converting
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.0 vcm=0.9
 .include include/converter.sp
 

@@ -3,7 +3,6 @@ Sugtar powerdown: analog current with EN low and CLK running
 * powerdown.sp : VDDA and VREF current in power-down
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.0 vcm=0.9
 .include include/converter.sp
 

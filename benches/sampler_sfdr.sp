@@ -3,7 +3,6 @@ Sugtar sampler SFDR bench
 * sampler_sfdr.sp : sampler distortion, on-resistance and power
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/sampler.sp
 .param vdd=1.8 vref=1.0 vcm=0.9
 .csparam supply_volts={vdd}

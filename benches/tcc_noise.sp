@@ -10,7 +10,6 @@ tcc_noise : TCC input-referred noise estimate, stage gain and energy a decision
 * are referred to the input through the gain that the transient measures at the
 * instant the latch fires.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tcc_stage.sp
 .include ../analog/tcc_latch.sp
 

@@ -3,7 +3,6 @@ tcc_threshold : TCC switching thresholds at THR 000, 100, 111 and decision time
 * tcc_threshold.sp : TCC threshold error and decision time
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tcc_stage.sp
 .include ../analog/tcc_latch.sp
 

@@ -3,7 +3,6 @@ Sugtar wake: first code after enable, calibration stored
 * wake.sp : enable to first valid code, against a settled code
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vref=1.0 vcm=0.9
 .include include/converter.sp
 
