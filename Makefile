@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all build rtl generated converter test pytest signoff clean
+.PHONY: all build rtl generated converter test pytest signoff crossings clean
 
 # ---- Default: the whole converter at typical ----------------------------------
 all: converter
@@ -58,6 +58,10 @@ signoff: build
 	  echo "---- signoff run $$config ----"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# ---- Crossings of the ranges, outside CI -------------------------------------------
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
 	rm -rf $(BUILD)
