@@ -10,8 +10,8 @@
 xsampler VINP VINN TOPP TOPN TRK CALS PD VDDA VSSA sampler
 xdac     TOPP TOPN DUP8 DUP7 DUP6 DUP5 DUP4 DUP3 DUP2 DUP1 DUP0
 +        DDN8 DDN7 DDN6 DDN5 DDN4 DDN3 DDN2 DDN1 DDN0 VREF VDDA VSSA cdac
-xstage   TOPP TOPN VREF VRL THR2 THR1 THR0 CKC X Y VDDA VSSA tcc_stage
-xlatch   X Y CKC CMP CMPB VDDA VSSA tcc_latch
+xstage   TOPP TOPN VREF VRL THR2 THR1 THR0 CKC RUN X Y VDDA VSSA tcc_stage
+xlatch   X Y CMP CMPB RUN VDDA VSSA tcc_latch
 
 * ---- Reference and clock -------------------------------------------------------
 xref     VREF TRK VRL VDDA VSSA refgen
@@ -41,8 +41,9 @@ xdecap15 VREF VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The top-plate wires are counted in the DAC's fixed part.
 cwire_topp TOPP VSSA 10f
 cwire_topn TOPN VSSA 10f
-cwire_x    X    VSSA 2f
-cwire_y    Y    VSSA 2f
+cwire_x    X    VSSA 4f
+cwire_y    Y    VSSA 4f
+cwire_run  RUN  VSSA 2f
 cwire_vrl  VRL  VSSA 5f
 cwire_ckc  CKC  VSSA 15f
 cwire_cmp  CMP  VSSA 5f

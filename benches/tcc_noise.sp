@@ -8,7 +8,8 @@ tcc_noise : TCC input-referred noise estimate, stage gain and energy a decision
 * integration operating point, weighted by the integrator's sinc window. The reset
 * kT/C on X/Y and on the latch outputs comes from .noise in the reset state. Both
 * are referred to the input through the gain that the transient measures at the
-* instant the latch fires.
+* instant the latch fires, taken as the moment one latch output has risen 10 % of
+* VDDA.
 
 .include ../analog/tcc_stage.sp
 .include ../analog/tcc_latch.sp
@@ -38,10 +39,35 @@ VINP     inp_src  0 dc {vcm} ac 0.5
 VINN     inn_src  0 dc {vcm} ac 0.5 180
 RINP     inp_src  topp 1k noisy=0
 RINN     inn_src  topn 1k noisy=0
-XCTP1    topp 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-XCTP2    topp 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-XCTN1    topn 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-XCTN2    topn 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
+
+* ---- DAC top plates -----------------------------------------------------------
+* 13 plates of 20 x 20 um a side stand for the 10.5 pF DAC
+XCTP01   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP02   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP03   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP04   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP05   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP06   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP07   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP08   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP09   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP10   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP11   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP12   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP13   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN01   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN02   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN03   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN04   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN05   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN06   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN07   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN08   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN09   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN10   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN11   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN12   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN13   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- Clock and threshold select ----------------------------------------------
 * Three decisions, 31.25 ns apart. The dc values serve the operating points of .noise.
@@ -55,8 +81,8 @@ RTHR1    thr1_src thr1 200 noisy=0
 RTHR0    thr0_src thr0 200 noisy=0
 
 * ---- Comparator --------------------------------------------------------------
-XSTAGE   topp topn vrh vrl thr2 thr1 thr0 ckc x y vdda 0 tcc_stage
-XLATCH   x y ckc cmp cmpb vdda 0 tcc_latch
+XSTAGE   topp topn vrh vrl thr2 thr1 thr0 ckc run x y vdda 0 tcc_stage
+XLATCH   x y cmp cmpb run vdda 0 tcc_latch
 
 * ---- Controller input load ---------------------------------------------------
 XLDN     cmp_load cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -85,6 +111,7 @@ let power_uw = bad
 
 * results kept in the const plot across analyses
 let worst_uv = 0
+let fire_level = 0.1*vdd_val
 let worst_gain = 1e9
 let t_int = bad
 let t_up = bad
@@ -95,13 +122,26 @@ let stage_v2 = bad
 let reset_v2 = bad
 let latch_v2 = bad
 
-* ---- Energy from VDDA and VREF, three decisions ------------------------------
-save i(vdda) i(vref)
+* ---- Energy from VDDA and VREF, three decisions at 1 LSB ---------------------
+* One decision's waveforms go to tcc_decision.txt for scripts/plot_tcc_decision.py.
+let level = vcm_val + vref_val/2048
+alter vinp dc = level
+let level = vcm_val - vref_val/2048
+alter vinn dc = level
+save i(vdda) i(vref) v(x) v(y) v(xlatch.outx) v(xlatch.outy) v(ckc) v(cmp)
 tran 20p 94.75n
+let charge_vdd = 1
+let charge_ref = 1
 meas tran charge_vdd integ i(vdda) from=0 to=93.75n
 meas tran charge_ref integ i(vref) from=0 to=93.75n
-let energy_pj = -1e12*(vdd_val*charge_vdd + vref_val*charge_ref)/3
-let power_uw = 1e6*energy_pj*1e-12*11/500e-9
+if charge_vdd < 0 and charge_ref < 1
+  let energy_pj = -1e12*(vdd_val*charge_vdd + vref_val*charge_ref)/3
+  let power_uw = 1e6*energy_pj*1e-12*11/500e-9
+else
+  echo energy measure failed
+end
+linearize v(x) v(y) v(xlatch.outx) v(xlatch.outy) v(ckc) v(cmp)
+wrdata tcc_decision.txt v(x) v(y) v(xlatch.outx) v(xlatch.outy) v(ckc) v(cmp)
 destroy all
 
 * ---- Codes 000 (fine decisions) and 100 (first decision); the worst is kept ----
@@ -117,20 +157,20 @@ foreach code 0 4
   let latch_v2 = bad
 
   * ---- Gain to the latch's firing instant, +/-1 mV ---------------------------
-  * The latch fires when the mean of its outputs has fallen 100 mV from VDDA.
+  * The latch fires when the higher of its outputs has risen 10 % of VDDA.
   save v(x) v(y) v(xlatch.outx) v(xlatch.outy) v(ckc)
   let level = vcm_val + ideal/2 + 0.0005
   alter vinp dc = level
   let level = vcm_val - ideal/2 - 0.0005
   alter vinn dc = level
   tran 10p 16n
-  let outcm = (v(xlatch.outx) + v(xlatch.outy))/2
+  let outhigh = (v(xlatch.outx) + v(xlatch.outy) + abs(v(xlatch.outx) - v(xlatch.outy)))/2
   let xy = v(x) - v(y)
   let xycm = (v(x) + v(y))/2
   let t_release = -1
   let t_fire = -1
   meas tran t_release when v(ckc)=0.9 rise=1
-  meas tran t_fire when outcm=1.7 fall=1
+  meas tran t_fire when outhigh=$&fire_level rise=1
   if t_fire > t_release
     let t_int = t_fire - t_release
     let t_up = t_fire

@@ -1,6 +1,6 @@
-tcc_threshold : TCC switching thresholds at THR 000, 100, 111 and decision time
+tcc_threshold : TCC switching thresholds at THR 000, 100, 111, their common-mode shift and decision time
 * ==============================================================================
-* tcc_threshold.sp : TCC threshold error and decision time
+* tcc_threshold.sp : TCC threshold error, common-mode shift and decision time
 * ==============================================================================
 
 .include ../analog/tcc_stage.sp
@@ -29,15 +29,39 @@ VRLDC    vrl_dc   0 {0.8*vref}
 RRLDC    vrl_dc   vrl 100meg
 
 * ---- Inputs ------------------------------------------------------------------
-* Two 36.6 um MIMs a side stand for the 5.4 pF CDAC top plate
 VINP     inp_src  0 {vcm}
 VINN     inn_src  0 {vcm}
 RINP     inp_src  topp 1k
 RINN     inn_src  topn 1k
-XCTP1    topp 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-XCTP2    topp 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-XCTN1    topn 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-XCTN2    topn 0 sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
+
+* ---- DAC top plates -----------------------------------------------------------
+* 13 plates of 20 x 20 um a side stand for the 10.5 pF DAC
+XCTP01   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP02   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP03   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP04   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP05   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP06   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP07   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP08   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP09   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP10   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP11   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP12   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTP13   topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN01   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN02   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN03   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN04   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN05   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN06   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN07   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN08   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN09   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN10   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN11   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN12   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTN13   topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- Clock and threshold select ----------------------------------------------
 * THR starts at 100 (the first coarse decision) and moves to the code under test
@@ -53,8 +77,8 @@ RTHR1    thr1_src thr1 200
 RTHR0    thr0_src thr0 200
 
 * ---- Comparator --------------------------------------------------------------
-XSTAGE   topp topn vrh vrl thr2 thr1 thr0 ckc x y vdda 0 tcc_stage
-XLATCH   x y ckc cmp cmpb vdda 0 tcc_latch
+XSTAGE   topp topn vrh vrl thr2 thr1 thr0 ckc run x y vdda 0 tcc_stage
+XLATCH   x y cmp cmpb run vdda 0 tcc_latch
 
 * ---- Controller input load ---------------------------------------------------
 XLDN     cmp_load cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -69,10 +93,16 @@ set num_threads=1
 save v(cmp) v(ckc)
 let lsb = vref_val/1024
 let window = 0.15
+let cm_step = 0.02
+let cm_window = 0.04
 let found = vector(3)
+let moved = vector(3)
 let index = 0
 
 * ---- Bisection, one decision a run -------------------------------------------
+* Twelve runs at the nominal common mode, then eight in a narrow window with the
+* top plates' common mode raised by cm_step. The shift per mV of common mode is
+* printed in mV/mV.
 foreach code 0 4 7
   let bit2 = floor($code/4)
   let bit1 = floor($code/2) - 2*bit2
@@ -84,44 +114,70 @@ foreach code 0 4 7
   let high = vdd_val*bit0
   alter @vthr0[pwl] = [ 0 0 2n 0 2.2n $&high ]
   let ideal = 0.25*vref_val*(bit2*10 + bit1*5 + bit0*5 - 10)/10
-  let lower = ideal - window
-  let upper = ideal + window
   let failed = 0
-  repeat 12
-    let middle = (lower + upper)/2
-    let level = vcm_val + middle/2
-    alter vinp dc = level
-    let level = vcm_val - middle/2
-    alter vinn dc = level
-    tran 20p 32n
-    let decided = -1
-    meas tran decided find v(cmp) at=31.5n
-    if decided < -0.5
-      echo bisection run failed at code $code
+  let pass = 0
+  while pass < 2
+    let lower = ideal - window
+    let upper = ideal + window
+    let runs = 12
+    let common = vcm_val
+    if pass > 0
+      let lower = found[index] - cm_window
+      let upper = found[index] + cm_window
+      let runs = 8
+      let common = vcm_val + cm_step
+    end
+    let edge_low = lower
+    let edge_high = upper
+    let step = 0
+    while step < runs
+      let step = step + 1
+      let middle = (lower + upper)/2
+      let level = common + middle/2
+      alter vinp dc = level
+      let level = common - middle/2
+      alter vinn dc = level
+      tran 20p 32n
+      let decided = -1
+      meas tran decided find v(cmp) at=31.5n
+      if decided < -0.5
+        echo bisection run failed at code $code
+        let failed = 1
+      end
+      if decided > vdd_val/2
+        let upper = middle
+      else
+        let lower = middle
+      end
+      destroy all
+    end
+    let result = (lower + upper)/2
+    if result < edge_low + 0.001 or result > edge_high - 0.001
+      echo threshold at code $code outside the search window
       let failed = 1
     end
-    if decided > vdd_val/2
-      let upper = middle
+    if pass > 0
+      let moved[index] = result
     else
-      let lower = middle
+      let found[index] = result
     end
-    destroy all
-  end
-  let found[index] = (lower + upper)/2 - ideal
-  if abs(found[index]) > window - 0.001
-    echo threshold at code $code outside the search window
-    let failed = 1
+    let pass = pass + 1
   end
   if failed > 0
-    let found[index] = 1
+    let found[index] = 1e3
+    let moved[index] = -1e3
   end
   let index = index + 1
 end
 
-let err_low_mv = 1000*found[0]
+let err_low_mv = 1000*(found[0] + 0.25*vref_val)
 let err_mid_mv = 1000*found[1]
-let err_high_mv = 1000*found[2]
+let err_high_mv = 1000*(found[2] - 0.25*vref_val)
+let cm_shift_low = (moved[0] - found[0])/cm_step
+let cm_shift_mid = (moved[1] - found[1])/cm_step
+let cm_shift_high = (moved[2] - found[2])/cm_step
 print err_low_mv err_mid_mv err_high_mv
+print cm_shift_low cm_shift_mid cm_shift_high
 
 * ---- Decision time at 1 LSB above the mid threshold --------------------------
 alter @vthr2[pwl] = [ 0 $&vdd_val 2n $&vdd_val 2.2n $&vdd_val ]
