@@ -140,8 +140,11 @@ if charge_vdd < 0 and charge_ref < 1
 else
   echo energy measure failed
 end
-linearize v(x) v(y) v(xlatch.outx) v(xlatch.outy) v(ckc) v(cmp)
-wrdata tcc_decision.txt v(x) v(y) v(xlatch.outx) v(xlatch.outy) v(ckc) v(cmp)
+set wr_singlescale
+set wr_vecnames
+let outx = v(xlatch.outx)
+let outy = v(xlatch.outy)
+wrdata tcc_decision.txt x y outx outy ckc cmp
 destroy all
 
 * ---- Codes 000 (fine decisions) and 100 (first decision); the worst is kept ----
