@@ -3,6 +3,7 @@ Sugtar cdac testbench: LSB size, common mode and settling
 * cdac_lsb.sp : capacitor DAC step size, common mode and settling
 * ==============================================================================
 .include ../analog/cdac.sp
+.include ../analog/sampler.sp
 .param vdd=1.8 vref=1.0 vcm=0.9
 
 * ---- Supplies and reference ----------------------------------------------------
@@ -10,24 +11,22 @@ VDDA   vdda     0  {vdd}
 VREFIN vref_src 0  {vref}
 RREF   vref_src vref  20
 VCM    vcm_src  0  {vcm}
-VSUP   vsup     0  {vdd}
 
-* ---- Track switch and comparator stand-ins -------------------------------------
-* Each top plate is tracked to vcm through 1 kOhm and a kit transmission gate (a
-* stand-in for the sampler switch and its junctions), then left floating. A 12/0.5 um
-* nfet gate stands in for the comparator input (about 50 fF).
+* ---- Sampler and comparator load ---------------------------------------------------
+* The sampler tracks vcm through 1 kOhm and then holds. The comparator input is a
+* stand-in with the gate area of the present tcc_stage input pair (15 fingers of
+* 0.42/2 um), biased in inversion so that it shows its largest gate capacitance.
 VTRK  trk_src  0  PULSE(0 {vdd} 0 0.2n 0.2n 93.55n 500n)
-VTRKB trkb_src 0  PULSE({vdd} 0 0 0.2n 0.2n 93.55n 500n)
 RTRK  trk_src  trk   200
-RTRKB trkb_src trkb  200
-RINP  vcm_src inp  1k
-RINN  vcm_src inn  1k
-XMSNP topp trk  inp 0    sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSPP topp trkb inp vsup sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSNN topn trk  inn 0    sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMSPN topn trkb inn vsup sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+VCAL  cal_src  0  0
+RCAL  cal_src  cals  200
+VPD   pd_src   0  0
+RPD   pd_src   pd    200
+RINP  vcm_src  inp   1k
+RINN  vcm_src  inn   1k
+XSAMP inp inn topp topn trk cals pd vdda 0 sampler
+XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 
 * ---- Controls ---------------------------------------------------------------------
 * Slots of 500 ns (16 clocks): bit 7 alone, then every DUP together, then two equal
@@ -73,18 +72,34 @@ XDAC topp topn dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0
 .save v(topp) v(topn) v(vref_src) v(vdda) i(VDDA) i(VREFIN)
 
 .control
+set num_threads=1
 tran 0.1n 2250n
 let vd = v(topp) - v(topn)
 let cm = 0.5 * (v(topp) + v(topn))
+
+* A measure that fails keeps the value set here, so every figure is checked
+let fails = 0
+let vref_bench = -999
+let vdd_bench = -999
 meas tran vref_bench avg v(vref_src) from=100n to=120n
 meas tran vdd_bench avg v(vdda) from=100n to=120n
+if vref_bench = -999 or vdd_bench = -999
+  let fails = fails + 1
+end
 let lsb_ideal = vref_bench / 1024
 
-* step sizes
+* ---- Step sizes ------------------------------------------------------------------
+let vd_a0 = -999
+let vd_a1 = -999
+let vd_b0 = -999
+let vd_b1 = -999
 meas tran vd_a0 find vd at=124n
 meas tran vd_a1 find vd at=490n
 meas tran vd_b0 find vd at=624n
 meas tran vd_b1 find vd at=990n
+if vd_a0 = -999 or vd_a1 = -999 or vd_b0 = -999 or vd_b1 = -999
+  let fails = fails + 1
+end
 let err_bit7 = 100 * ((vd_a1 - vd_a0) / 128 / lsb_ideal - 1)
 let err_sum = 100 * ((vd_b1 - vd_b0) / 383 / lsb_ideal - 1)
 echo "bit 7 error $&err_bit7 %, all bits error $&err_sum %"
@@ -92,36 +107,60 @@ let lsb_err_pct = err_bit7
 if abs(err_sum) gt abs(err_bit7)
   let lsb_err_pct = err_sum
 end
-print lsb_err_pct
 
-* settling of the 128 LSB move, from the control edge
+* ---- Settling ----------------------------------------------------------------------
+* Time from the control edge to the last excursion beyond 1/4 LSB of the final
+* value, for the 128 LSB move of bit 7 and for the 383 LSB move of every bit at once
 let outside = (abs(vd - vd_a1) gt 0.25 * lsb_ideal) * (time gt 125e-9) * (time lt 490e-9)
-let settle_ns = 1e9 * (vecmax(time * outside) - 125e-9)
-print settle_ns
+let settle_128_ns = 1e9 * (vecmax(time * outside) - 125e-9)
+let outside = (abs(vd - vd_b1) gt 0.25 * lsb_ideal) * (time gt 625e-9) * (time lt 990e-9)
+let settle_all_ns = 1e9 * (vecmax(time * outside) - 625e-9)
+let settle_ns = settle_128_ns
+if settle_all_ns gt settle_ns
+  let settle_ns = settle_all_ns
+end
 
-* common mode at each comparator instant of the second fine search
-let cm_ref = 0
+* ---- Common mode at each decision of the second fine search ------------------------
+let cm_ref = -999
 meas tran cm_ref find cm at=1655n
+if cm_ref = -999
+  let fails = fails + 1
+end
 let cm_shift_mv = 0
 let slot = 0
 while slot lt 9
   let t_cmp = 1671.875e-9 + slot * 31.25e-9
+  let cm_now = -999
   meas tran cm_now find cm at=$&t_cmp
+  if cm_now = -999
+    let fails = fails + 1
+  end
   let move = 1000 * (cm_now - cm_ref)
   if abs(move) gt abs(cm_shift_mv)
     let cm_shift_mv = move
   end
   let slot = slot + 1
 end
-print cm_shift_mv
 
-* reference and supply power over one steady conversion, then idle leakage
+* ---- Power over one conversion, then idle leakage ----------------------------------
+let iref_conv = 999
+let idda_conv = 999
+let iref_idle = 999
+let idda_idle = 999
 meas tran iref_conv avg i(VREFIN) from=1500n to=2000n
 meas tran idda_conv avg i(VDDA) from=1500n to=2000n
 meas tran iref_idle avg i(VREFIN) from=2150n to=2250n
 meas tran idda_idle avg i(VDDA) from=2150n to=2250n
+if iref_conv = 999 or idda_conv = 999 or iref_idle = 999 or idda_idle = 999
+  let fails = fails + 1
+end
 let power_uw = -1e6 * (vref_bench * iref_conv + vdd_bench * idda_conv)
 let leak_na = -1e9 * (iref_idle + idda_idle)
-print power_uw leak_na
+
+if fails > 0
+  echo measures failed: $&fails
+  quit 1
+end
+print lsb_err_pct settle_128_ns settle_all_ns settle_ns cm_shift_mv power_uw leak_na
 .endc
 .end
