@@ -84,11 +84,12 @@ XGDP1  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=
 XGDP2  clamp_p  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XGCP   clamp_p  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* The p-well junctions to the deep n-well (switch wells about 16 fF, clamp
-* islands about 5 fF) are left out. The kit diode on a well node stalled the
-* transient with a too-small timestep as the gate boosted. The junctions stay
-* reverse biased in every mode, and their leakage runs from VDDA to VSSA
-* without touching a top plate.
+* The p-well junctions to the deep n-well (switch wells about 20 fF, clamp
+* islands about 6 fF) are left out. The kit's pw2dn diode on a well node stops
+* the transient with a too-small timestep as the gate boosts, with area and
+* perimeter, with trap integration, and with the sidewall carried as area. The
+* junctions stay reverse biased in every mode, and their leakage runs from
+* VDDA to VSSA without touching a top plate.
 
 * ---- Bootstrapped switch, negative side --------------------------------------
 
@@ -124,7 +125,8 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 
 * ---- Calibration join --------------------------------------------------------
 
-XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.3 kOhm at mid-rail, ss, cold
+* The pair is off near mid-rail at ss, 1.62 V, -40 C (join_ohm of sampler_sfdr).
+XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.1 kOhm at 0.65 V, ss, cold
 XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 .ends sampler

@@ -50,23 +50,33 @@ RSN   srcn  vinn 1k
 
 XSAMP vinp vinn topp topn trk cals pd vdda 0 sampler
 
-* capacitor DAC top plate (5.35 pF) and comparator input (53 fF)
+* capacitor DAC top plates and comparator input, about 10.2 pF a side
 XLP1  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP2  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP3  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP4  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP5  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP6  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XLP7  topp 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XLP8  topp 0 sky130_fd_pr__cap_mim_m3_1 w=5  l=5
+XLP7  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP8  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP9  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP10 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP11 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP12 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP13 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=9
 XLN1  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN2  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN3  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN4  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN5  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN6  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XLN7  topn 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XLN8  topn 0 sky130_fd_pr__cap_mim_m3_1 w=5  l=5
+XLN7  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN8  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN9  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN10 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN11 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN12 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN13 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=9
 
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 

@@ -32,23 +32,33 @@ RSN   srcn  vinn 1k
 
 XSAMP vinp vinn topp topn trk cals pd vdda 0 sampler
 
-* capacitor DAC top plate (5.35 pF) and comparator input (53 fF)
+* capacitor DAC top plates and comparator input, about 10.2 pF a side
 XLP1  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP2  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP3  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP4  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP5  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLP6  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XLP7  topp 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XLP8  topp 0 sky130_fd_pr__cap_mim_m3_1 w=5  l=5
+XLP7  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP8  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP9  topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP10 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP11 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP12 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLP13 topp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=9
 XLN1  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN2  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN3  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN4  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN5  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XLN6  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XLN7  topn 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XLN8  topn 0 sky130_fd_pr__cap_mim_m3_1 w=5  l=5
+XLN7  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN8  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN9  topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN10 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN11 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN12 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XLN13 topn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=9
 
 * ---- On-resistance fixture ---------------------------------------------------
 
@@ -71,11 +81,33 @@ XCRN  rtopn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 XRON  rinp rinn rtopp rtopn trk cals pd vddr 0 sampler
 
+* ---- Join resistance fixture -------------------------------------------------
+
+* A third sampler holds with CALS high. Its top plates are pulled 50 mV either
+* side of a common mode through 10 kOhm each, and the common mode steps through
+* 0.65, 0.9 and 1.15 V, the range of the sampled top plates.
+VJCM  jcm   0 PWL(0 0.65 1u 0.65 1.001u 0.9 2u 0.9 2.001u 1.15)
+VJP   jpull_p jcm  0.05
+VJN   jcm  jpull_n 0.05
+RJP   jpull_p jtopp 10k
+RJN   jpull_n jtopn 10k
+XCJP  jtopp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCJN  jtopn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+VJTRK jtrk_src 0 0
+RJTRK jtrk_src jtrk 200
+VJCAL jcal_src 0 PWL(0 0 10n 0 10.2n {vdd})
+RJCAL jcal_src jcals 200
+RJIP  jcm  jinp 1k
+RJIN  jcm  jinn 1k
+
+XJOIN jinp jinn jtopp jtopn jtrk jcals pd vddr 0 sampler
+
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 .control
 set num_threads=1
 save v(topp) v(topn) i(vdda) v(rinp) v(rinn) v(rtopp) v(rtopn) v(rpullp) v(rpulln)
++ v(jtopp) v(jtopn) v(jpull_p) v(jpull_n)
 tran 0.1n 32.8u 0 0.5n
 
 let stop_time = 32.8u
@@ -143,6 +175,33 @@ if fails > 0
 end
 let track_ron_ohm = vecmax(ron)
 
+* ---- Join resistance ---------------------------------------------------------
+
+* Read at the end of each common-mode step. The current is the pull-up's.
+let join = vector(3)
+let k = 0
+while k < 3
+  let when = 0.95u + k * 1u
+  let top_p = -999
+  let top_n = -999
+  let pull_p = -999
+  let pull_n = -999
+  meas tran top_p find v(jtopp) at=$&when
+  meas tran top_n find v(jtopn) at=$&when
+  meas tran pull_p find v(jpull_p) at=$&when
+  meas tran pull_n find v(jpull_n) at=$&when
+  if top_p = -999 or top_n = -999 or pull_p = -999 or pull_n = -999
+    let fails = fails + 1
+  end
+  let join[k] = 1e4 * (top_p - top_n) / (pull_p - top_p)
+  let k = k + 1
+end
+if fails > 0
+  echo join measures failed: $&fails
+  quit 1
+end
+let join_ohm = vecmax(join)
+
 * ---- Supply power ------------------------------------------------------------
 
 let supply = 999
@@ -162,11 +221,15 @@ setplot new
 let samples = {$transient_plot}.held
 let ron = {$transient_plot}.ron
 let track_ron_ohm = {$transient_plot}.track_ron_ohm
+let join = {$transient_plot}.join
+let join_ohm = {$transient_plot}.join_ohm
 let power_uw = {$transient_plot}.power_uw
 wrdata sampler_samples.txt samples
 echo on-resistance by level, positive then negative side
 print ron
-print track_ron_ohm power_uw
+echo join resistance at 0.65, 0.9 and 1.15 V
+print join
+print track_ron_ohm join_ohm power_uw
 .endc
 
 .end
