@@ -22,6 +22,7 @@ XTRN1  track    trk_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 XTRN2  track    pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTRP1  track_s  pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, doubled
 XTRP2  track    trk_b    track_s VDDA sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XTRK   track_s  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack node at VDDA, else PD kicks it 0.2 V above
 
 * hold, also high in power-down
 XHON   hold     track    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the gate discharge
@@ -32,13 +33,14 @@ XHOP   hold     track    VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.
 * input through the still conducting bottom-plate switch.
 XDLN   track_late hold   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gates set the delay
 XDLP   track_late hold   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 40 fF, keeps the kick from hold below 0.11 V
+XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 85 fF, keeps the kick from hold within 50 mV of the rails
 
 * well pull-down, early release
 XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLN2  hold_late track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLP1  hold_late_s track VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XHLP2  hold_late track_late hold_late_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XHLK   hold_late_s hold_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
 
 * The bottom plate is released late when tracking starts, once the bottom-plate
 * switch has closed. Released with the well, it floated while the gate took its
@@ -51,6 +53,7 @@ XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -64,13 +67,14 @@ XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten 
 
 * boot capacitor charge and power-down reset
 XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
-XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
-XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
+XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
 
 * floating n-well of the boot pmos follows the higher of VDDA and the top plate
 XNWP1  nwell_p  boot_top_p VDDA nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWP2  nwell_p  VDDA  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNWP3  nwell_p  boot_bot_p boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the well to the top plate while the capacitor is charged
 
 * gate drive
 XGUP   gate_p   drive_p  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
@@ -80,8 +84,8 @@ XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 
 * Gate discharge. The cascode sits in its own p-well tied to its source, and the
 * source is held at VDDA while tracking, so no junction of it sees more than VDDA.
-XGDP1  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ outruns the gate pull-up while the bottom plate falls
-XGDP2  clamp_p  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XGDP1  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ outruns the gate pull-up while the bottom plate falls
+XGDP2  clamp_p  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XGCP   clamp_p  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The p-well junctions to the deep n-well (switch wells about 20 fF, clamp
@@ -101,13 +105,14 @@ XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten 
 
 * boot capacitor charge and power-down reset
 XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
-XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate down in under 1 ns
-XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
+XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
 
 * floating n-well of the boot pmos follows the higher of VDDA and the top plate
 XNWN1  nwell_n  boot_top_n VDDA nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWN2  nwell_n  VDDA  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNWN3  nwell_n  boot_bot_n boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the well to the top plate while the capacitor is charged
 
 * gate drive
 XGUN   gate_n   drive_n  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
@@ -116,8 +121,8 @@ XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate discharge
-XGDN1  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ outruns the gate pull-up while the bottom plate falls
-XGDN2  clamp_n  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XGDN1  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ outruns the gate pull-up while the bottom plate falls
+XGDN2  clamp_n  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XGCN   clamp_n  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * deep n-well to substrate
@@ -126,7 +131,7 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 * ---- Calibration join --------------------------------------------------------
 
 * The pair is off near mid-rail at ss, 1.62 V, -40 C (join_ohm of sampler_sfdr).
-XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.1 kOhm at 0.65 V, ss, cold
+XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.5 kOhm at 0.65 V, ss, cold
 XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 .ends sampler
