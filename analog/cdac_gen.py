@@ -24,7 +24,7 @@ UNIT_FF = 4.972  # 1x2 um cap_mim_m3_1, ac at tt
 # Non-MIM load on each top plate at tt, from ac runs of the blocks at 0.9 V. The
 # fixed part is trimmed by this much, so the whole side stays 1024 LSB. The
 # comparator figure is the present tcc_stage's input gates while it integrates.
-SAMPLER_TOP_FF = 20.0      # switch drain, join pair and their overlaps, in hold
+SAMPLER_TOP_FF = 11.0      # switch drain, join pair and their overlaps, in hold
 COMPARATOR_GATE_FF = 96.0  # 15 fingers of 0.42/2 um
 WIRE_FF = 10.0             # cwire_topp in sugtar_core
 TOP_PARASITIC_FF = SAMPLER_TOP_FF + COMPARATOR_GATE_FF + WIRE_FF
