@@ -17,7 +17,7 @@ WEIGHTS = [128, 128, 64, 32, 16, 8, 4, 2, 1]  # bit 8 down to bit 0, in LSB
 UNITS_PER_LSB = 2
 UNITS_PER_SIDE = 1024 * UNITS_PER_LSB
 UNIT_W, UNIT_L = 1, 2
-UNIT_FF = 4.972  # 1x2 um cap_mim_m3_1, ac at tt
+UNIT_FF = 4.945  # 1x2 um cap_mim_m3_1, ac at tt with the combined kit models
 
 # ---- Top-plate parasitic allowance ----------------------------------------------
 
