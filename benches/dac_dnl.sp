@@ -71,8 +71,9 @@ RDDN0     ddn0_src ddn0 200
 XDAC topp topn dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0
 +    ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 vref vdda 0 cdac
 
-* A weight of one unit is about 0.5 mV on a top plate and its mismatch about
-* 10 uV, so the tolerances are tighter than in the other benches.
+* One unit moves its top plate by about 0.5 mV and its mismatch by a few uV, so
+* the tolerances are tighter than in the other benches (0.001 LSB of DNL
+* without mismatch).
 .options method=gear reltol=1e-5 vntol=1e-9 abstol=1e-14
 .save v(topp) v(topn) v(vref_src)
 
