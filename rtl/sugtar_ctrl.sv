@@ -199,7 +199,15 @@ module sugtar_ctrl #(
                                 cal_sum       <= '0;
                             end
                         end else begin
+                            // One idle track and one comparator clock, six clocks
+                            // ahead of the first conversion's, as in every later
+                            // conversion. Without them the first conversion after
+                            // a long power-down meets a risen comparator tail, an
+                            // unrefreshed VRL and fully charged boot capacitors,
+                            // and its threshold moves by about 1 LSB.
                             wake_count <= wake_count - 1'b1;
+                            TRK        <= wake_count == 3'(WAKE_CLOCKS - 1);
+                            CMPEN      <= wake_count == 3'(WAKE_CLOCKS - 2);
                         end
                     end
 
