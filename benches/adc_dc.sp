@@ -32,7 +32,7 @@ rinn vinn_src vinn 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vinp_src) v(vinn_src) trk done cmp xcore.ckc xcore.topp xcore.topn thr2 thr1 thr0
+save v(vinp_src) v(vinn_src) trk done cals cmp xcore.ckc xcore.topp xcore.topn thr2 thr1 thr0
 + dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 0.2n 5950n
@@ -40,7 +40,7 @@ let vin = v(vinp_src) - v(vinn_src)
 let ckc = v(xcore.ckc)
 let topp = v(xcore.topp)
 let topn = v(xcore.topn)
-wrdata adc_dc_wave.txt vin trk done cmp ckc topp topn thr2 thr1 thr0
+wrdata adc_dc_wave.txt vin trk done cals cmp ckc topp topn thr2 thr1 thr0
 + dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 .endc
