@@ -13,8 +13,12 @@ HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 # ---- Default: the whole converter at typical ----------------------------------
 all: converter
 
+# The codes and calibrated thresholds are notes of the post script, which
+# signoff keeps in the run's post.log rather than printing.
 converter: build
-	signoff sim signoff/sugtar.toml adc_dc --corner $(CORNER)
+	signoff sim signoff/sugtar.toml adc_dc --corner $(CORNER) --out $(BUILD)/converter
+	@echo "---- adc_dc at $(CORNER): calibration and codes ----"
+	@cat $(BUILD)/converter/spec/adc_dc/$(CORNER)/post.log
 
 # ---- Build from source -----------------------------------------------------------
 build: rtl generated
