@@ -16,7 +16,7 @@ all: converter
 # The codes and calibrated thresholds are notes of the post script, which
 # signoff keeps in the run's post.log rather than printing.
 converter: build
-	signoff sim signoff/sugtar.toml adc_dc --corner $(CORNER) --out $(BUILD)/converter
+	signoff sim signoff/sugtar.toml adc_dc --corner $(CORNER) --samples 0 --out $(BUILD)/converter
 	@echo "---- adc_dc at $(CORNER): calibration and codes ----"
 	@cat $(BUILD)/converter/spec/adc_dc/$(CORNER)/post.log
 

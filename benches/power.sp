@@ -8,15 +8,16 @@ Sugtar power: calibration at wake, then a 937.5 kHz sine at 2 MS/s
 
 * ---- Sequence ------------------------------------------------------------------
 * CAL is raised before EN, so calibration (conversions 0 to 2) starts right after
-* wake. Conversion j starts at 447.65 ns + 500 ns * j; the sine is converted in
-* j = 3 to 34, and power is averaged over exactly those 32 conversions.
+* wake. Conversion j tracks from 447.65 ns + 500 ns * j; the sine is converted in
+* j = 3 to 34, and power is averaged over 32 conversion periods from the sine's
+* start.
 vrst_n rst_n 0 pwl(0 0 50n 0 50.2n {vdd})
 vcal   cal   0 pwl(0 0 60n 0 60.2n {vdd} 250n {vdd} 250.2n 0)
 ven    en    0 pwl(0 0 200n 0 200.2n {vdd})
 
 * ---- Input: 0.95 Vpp differential sine through 1 kohm --------------------------
-* Bin 15 of 32 at 2 MS/s. The sine starts at zero phase as conversion 3 starts
-* tracking, so calibration sees zero input and the start is free of a step.
+* Bin 15 of 32 at 2 MS/s. The sine starts at zero phase 100 ns before conversion
+* 3 tracks, after the last calibration sample, so calibration sees zero input.
 .param amplitude=0.475 tone=937.5k start=1847.65n
 vinp_src vinp_src 0 sin({vcm} {amplitude/2} {tone} {start})
 vinn_src vinn_src 0 sin({vcm} {-amplitude/2} {tone} {start})
