@@ -130,8 +130,10 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 
 * ---- Calibration join --------------------------------------------------------
 
-* The pair is off near mid-rail at ss, 1.62 V, -40 C (join_ohm of sampler_sfdr).
-XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 1.5 kOhm at 0.65 V, ss, cold
-XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* Low-threshold devices: a regular pair was 257 kOhm at 0.9 V at ss, 1.62 V,
+* -40 C, and 1.9 kOhm at tt, which left 2.4 % of a touch edge after the join.
+* Off, the pair leaks about 10 pA at ff, 1.98 V, 85 C with 0.5 V across it.
+XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ join under 700 ohm at 0.9 V, ss, cold
+XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ shortest low-threshold PMOS
 
 .ends sampler

@@ -199,3 +199,119 @@ steering and its timing, the 15:20 finger ratio, the tail and precharge levels
 after reset at each corner, the power-down leakage of stage and latch, the SR
 hold and the decision time. The boot capacitor's release order was not
 checked.
+
+4. Review of the first converter
+================================
+
+The first whole converter (schematics at the three corners) was read against
+the plan: its netlists, the ``adc_dc`` waveform, the pending list and a CI run
+on a clean clone. The budgets were then computed again with the kit's MIM
+mismatch model and a Python model of the fine search. The plan was fixed and
+no requirement was eased. The table lists the findings and what covers each in
+this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - Comparator noise of 571 uV at tt (stage 501, latch 249, reset 113 uV,
+       .noise estimate). The latch fired once X and Y had fallen about
+       0.27 V, so the stage gain at that instant was 2.7 and the latch's own
+       noise was hardly divided. ENOB would sit near 8.5 bits in the worst of
+       ten samples.
+     - fatal
+     - A latch stage whose outputs are held in reset while X and Y are high,
+       so X and Y fall to near one NMOS threshold before it fires (gain at
+       least 6 at tt and 5 at ss), with the X and Y capacitance sized for
+       250 uV at every corner.
+     - ``tcc_noise`` at every corner (noise, gain and energy a decision);
+       rows ``tcc_noise``, ``tcc_gain_typical`` and ``tcc_gain``
+   * - R13
+     - The fine DAC's 1 x 1 um units carry 2.9 % mismatch each by the kit's
+       model; the DAC error in a typical worst of ten samples is about
+       380 uV rms, and with a 250 uV comparator ENOB falls to about 8.9.
+     - serious
+     - One 1 x 2 um MIM a unit and two units an LSB, about 10.5 pF a side.
+     - ``dac_dnl`` bench, row ``dac_dnl`` (30 samples at tt)
+   * - R14
+     - At 250 uV a stage that discharges X and Y fully costs about 2 pJ a
+       decision (44 uW), and the converter would draw about 63 uW. A
+       comparator with two noise modes moves its offset between modes by
+       about 1.2 LSB at 3 sigma, which the fine search cannot absorb.
+     - serious
+     - The stage stops discharging X and Y once the latch has decided; budget
+       of 36 uW for the comparator, 11 uW for VREF and 9 uW for the rest; one
+       noise mode.
+     - ``tcc_noise`` prints ``energy_pj`` and ``power_uw``; ``power`` bench
+       over a sine (row ``analog_power``)
+   * - R15
+     - A CALS join of 1.3 kohm on 10.5 pF sides leaves 1 % of the sampled
+       difference after one clock. A touch edge during calibration gives
+       offsets of -4.7 and +4.7 LSB and folds the codes by 9.4 LSB at
+       mid-scale.
+     - serious
+     - Join of at most 700 ohm at ss, 1.62 V, -40 C, with low-threshold
+       devices.
+     - ``sampler_sfdr`` prints the join resistance (row ``join_resistance``
+       at every corner); ``cal_input`` bench, row ``calibration_with_input``
+       at every corner
+   * - R16
+     - The noise budget left out the threshold's shift with the top-plate
+       common mode (1.85 mV/mV at the +/-1/4 thresholds) against the common
+       mode steps of mismatched DAC halves (about 79 uV for a 128 LSB move).
+     - serious
+     - Budget rewritten (485 uV, 9.14 bits, at risk); the shift is measured
+       and kept low, and the model carries each half's capacitance on both
+       sides and the measured shift.
+     - ``tcc_threshold`` prints each threshold's shift per mV of common mode;
+       ``enob`` row on the model (pending)
+   * - R17
+     - A comparator sized for R12 puts about 300 fF of gate on each top plate
+       (2.9 % of a side) and kicks VRL by about 13.6 mV during evaluation.
+     - minor
+     - The gate capacitance counts in the DAC's 3 % parasitic share and the
+       kick in the threshold's systematic share.
+     - row ``lsb_size`` at every corner; ``tcc_threshold`` rows
+   * - R18
+     - The power row converted one DC input, and the DAC's energy depends on
+       the code.
+     - minor
+     - Power averaged over the conversions of a full-scale sine.
+     - ``power`` bench, row ``analog_power``
+   * - R19
+     - Nothing measured the sampler's device stress, and signoff does not
+       check voltages across devices. The boot capacitor's top plate reaches
+       VDDA plus the input.
+     - minor
+     - The largest terminal difference over every MOS of the sampler, bulk
+       included, through every mode.
+     - ``sampler_stress`` bench, row ``sampler_stress`` at every corner
+   * - R20
+     - The whole converter had run only on nominal devices, so calibration and
+       redundancy had never met a mismatched comparator.
+     - minor
+     - ``adc_dc`` with three fixed-seed mismatch samples at tt.
+     - row ``conversion_mismatch``
+   * - R21
+     - The sampler's p-well to deep n-well junctions were left out because the
+       kit's diode stalled the transient.
+     - minor
+     - The kit's diode with the wells' area and perimeter, or three recorded
+       attempts before it stays pending.
+     - ``hold_droop`` and ``sampler_sfdr`` with the junctions
+   * - R22
+     - A 0.95 Vpp sine converted after calibration gave 9.19 bits at ff: the
+       first conversion after EN rose ran with the top-plate common mode
+       0.6 mV lower than later ones, the kept threshold moved 1.85 mV per mV,
+       and calibration's first block started with that conversion.
+     - serious
+     - The first conversion after wake runs at the same common mode as later
+       ones, and the threshold's common-mode shift is kept low.
+     - ``power`` bench, row ``sine_error`` at every corner; ``adc_dc`` prints
+       the first conversion's common-mode step
