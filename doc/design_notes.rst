@@ -117,6 +117,48 @@ Fix
    conversion finishes (no DONE pulse), and the benches are run only through
    ``signoff``, which copies the built controller into each run folder.
 
+2.5 First conversion after wake at a lower common mode
+-----------------------------------------------------
+
+Failed
+   A 0.95 Vpp sine converted after a calibration started at wake gave 9.19
+   bits at ff with nominal devices and no noise, the two halves of the code
+   range about 1.1 LSB apart. The first conversion after EN rose ran with the
+   top plates' common mode 0.6 mV lower than every later one, and the -1/4
+   block of the calibration started with that conversion.
+
+Cause
+   After a long power-down the first conversion met a risen comparator tail,
+   an unrefreshed VRL and fully charged boot capacitors. The kept threshold
+   moves about 1.5 mV per mV of top-plate common mode.
+
+Fix
+   The controller gives one idle track and one comparator clock during wake,
+   six clocks ahead of the first conversion, as every later conversion has.
+   ``adc_dc`` prints the first conversion's common-mode step against the
+   others: -0.04 mV at tt (schematic). The ``power`` bench converts a sine
+   after a calibration started at wake (row ``sine_error``).
+
+2.6 Calibration folded by a touch edge
+--------------------------------------
+
+Failed
+   ``cal_input`` at tt, calibrating while the input stepped between -0.45 V
+   and +0.45 V, moved the kept thresholds by 10.7 to 11.7 mV and the codes
+   by 11 LSB against a calibration with zero input.
+
+Cause
+   The CALS join between the top plates was 1.9 kohm at 0.9 V at tt and
+   257 kohm at ss, 1.62 V, -40 C, where both devices of the regular pair are
+   nearly off at mid-rail. One clock of join left about 2.4 % of the sampled
+   difference.
+
+Fix
+   A join on low-threshold devices (24 um NMOS, 36 um PMOS), 612 ohm at ss,
+   97 ohm at tt and 58 ohm at ff at 0.9 V. Off, it leaks about 10 pA with
+   0.5 V across it at ff, 85 C. ``cal_input`` at tt now reads 0 LSB, and
+   ``sampler_sfdr`` prints the join resistance (row ``join_resistance``).
+
 3. Build
 ========
 
@@ -299,3 +341,47 @@ Fix
    None yet. The row is pending. The charge-limited integration of the plan,
    with a latch that fires on a partial swing or a stage gain above about 6,
    is the next attempt.
+
+6. Capacitor DAC
+================
+
+6.1 Unit capacitors too small to match
+--------------------------------------
+
+Failed
+   The fine DAC's 1 x 1 um MIM units carry 2.9 % mismatch each by the kit's
+   formula (2.8 % of the capacitance over the square root of the area).
+   With a 250 uV comparator that DAC error alone would take the converter to
+   about 8.9 bits in a typical worst of ten samples.
+
+Cause
+   The error budget had been set with the matching of larger capacitors.
+
+Fix
+   One 1 x 2 um unit (2.0 %) and two units an LSB, about 10.5 pF a side, with
+   the drivers resized for 1/4 LSB in 12 ns at ss and the comparator's gate
+   capacitance counted in the 3 % parasitic share. ``dac_dnl`` prints every
+   half's weight on both sides and judges the worst DNL over 30 samples.
+
+6.2 Unit spread in the mismatch samples below the kit's formula
+---------------------------------------------------------------
+
+Failed
+   ``dac_dnl`` read 0.094 LSB at mean + 3 sigma of 30 samples at tt, where
+   the kit's formula gives a sigma of about 0.3 LSB for the worst fine
+   transition (bit 7 against bits 6 to 0 and one LSB, both sides). A scratch
+   deck of 40 separate 1 x 2 um units, run through ``signoff sim`` with three
+   mismatch samples at tt, spread by 0.26 to 0.33 % against 2.0 % from the
+   formula.
+
+Cause
+   Not found. The simulator builds a smaller unit spread than the formula in
+   the kit's model file, so the row judges less mismatch than the kit
+   describes.
+
+Fix
+   None in the circuit. The figure of ``dac_dnl`` is kept as the
+   simulator's, and the hand estimate from the kit's formula (about 0.9 LSB
+   at 3 sigma, under the 1 LSB limit with little margin) is the one the
+   error budget uses.
+
