@@ -368,8 +368,9 @@ Fix
 
 Failed
    ``dac_dnl`` read 0.094 LSB at mean + 3 sigma of 30 samples at tt, where
-   the kit's formula gives a sigma of about 0.3 LSB for the worst fine
-   transition (bit 7 against bits 6 to 0 and one LSB, both sides). A scratch
+   the kit's formula gives a sigma of about 0.16 LSB for the worst fine
+   transition (bit 7 against bits 6 to 0 and one LSB, 510 units a side, the
+   two sides' errors averaging). A scratch
    deck of 40 separate 1 x 2 um units, run through ``signoff sim`` with three
    mismatch samples at tt, spread by 0.26 to 0.33 % against 2.0 % from the
    formula.
@@ -381,7 +382,7 @@ Cause
 
 Fix
    None in the circuit. The figure of ``dac_dnl`` is kept as the
-   simulator's, and the hand estimate from the kit's formula (about 0.9 LSB
-   at 3 sigma, under the 1 LSB limit with little margin) is the one the
-   error budget uses.
+   simulator's, and the hand estimate from the kit's formula (0.5 to 0.7
+   LSB at 3 sigma, under the 1 LSB limit) is the one the error budget
+   uses.
 
