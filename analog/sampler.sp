@@ -12,10 +12,14 @@ XPDN   pd_b     PD       VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XPDP   pd_b     PD       VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCALN  cal_b    CALS     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
 XCALP  cal_b    CALS     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTRKC  trk_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, slows trk_b so its rise no longer lifts track above VDDA
+XPDC   pd_b     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, slows pd_b so its rise at wake no longer lifts the boot plates above VDDA
+XCALC  cal_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows cal_b so it no longer kicks join past the rails
 
 * internal power-down
 XPDIN  pd_int   pd_b     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPDIP  pd_int   pd_b     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPDIC  pd_int   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows pd_int so it no longer lifts the stack nodes above VDDA
 
 * track = TRK and not PD
 XTRN1  track    trk_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives eight gates
@@ -23,6 +27,7 @@ XTRN2  track    pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 XTRP1  track_s  pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, doubled
 XTRP2  track    trk_b    track_s VDDA sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XTRK   track_s  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack node at VDDA, else PD kicks it 0.2 V above
+XTRC   track    VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, absorbs the kicks of trk_b and of the gates track drives
 
 * hold, also high in power-down
 XHON   hold     track    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the gate discharge
@@ -33,7 +38,7 @@ XHOP   hold     track    VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.
 * input through the still conducting bottom-plate switch.
 XDLN   track_late hold   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gates set the delay
 XDLP   track_late hold   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 85 fF, keeps the kick from hold within 50 mV of the rails
+XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from hold within 50 mV of the rails (76 fF left 52 mV at ff)
 
 * well pull-down, early release
 XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -47,6 +52,7 @@ XHLK   hold_late_s hold_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=
 * charge and fell 0.29 V below VSSA at ff.
 XBHN   bottom_hold track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBHP   bottom_hold track_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBHC   bottom_hold VSSA  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, absorbs the bottom plate's kick through XBDP1 and XBDN1
 
 * join = CALS and not PD
 XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -54,6 +60,7 @@ XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
+XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of cal_b
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -79,7 +86,7 @@ XNWP3  nwell_p  boot_bot_p boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0
 * gate drive
 XGUP   gate_p   drive_p  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
 XDRP1  drive_p  gate_p   boot_bot_p well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDRP2  drive_p  track    boot_bot_p VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise
+XDRP2  drive_p  track    boot_bot_p VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays within 50 mV of VSSA
 XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Gate discharge. The cascode sits in its own p-well tied to its source, and the
@@ -117,7 +124,7 @@ XNWN3  nwell_n  boot_bot_n boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0
 * gate drive
 XGUN   gate_n   drive_n  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
 XDRN1  drive_n  gate_n   boot_bot_n well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise
+XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays within 50 mV of VSSA
 XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate discharge
