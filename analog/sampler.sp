@@ -13,7 +13,7 @@ XPDP   pd_b     PD       VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 XCALN  cal_b    CALS     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
 XCALP  cal_b    CALS     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTRKC  trk_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, slows trk_b so its rise no longer lifts track above VDDA
-XPDC   pd_b     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, slows pd_b so its rise at wake no longer lifts the boot plates above VDDA
+XPDC   pd_b     VSSA     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, slows the boot plates at PD's edges so they kick no node past the rails
 XCALC  cal_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows cal_b so it no longer kicks join past the rails
 
 * internal power-down
@@ -89,14 +89,21 @@ XDRP1  drive_p  gate_p   boot_bot_p well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XDRP2  drive_p  track    boot_bot_p VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays within 50 mV of VSSA
 XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Gate discharge. The cascode sits in its own p-well tied to its source, and the
-* source is held at VDDA while tracking, so no junction of it sees more than VDDA.
-XGDP1  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ outruns the gate pull-up while the bottom plate falls
-XGDP2  clamp_p  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XGCP   clamp_p  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Gate discharge. The follower XGDP1 has its gate on the boot top plate, so the
+* clamp node stays about one threshold under the switch gate as it falls and
+* the cascode XGDP3 takes the drop. A single cascode with its gate on VDDA saw
+* 1.82 V from drain to source at ss, cold. The clamp node rises to about 2.1 V
+* while tracking, so the follower's p-well must sit in a deep n-well tied to
+* nwell_p. The cascode's p-well is tied to casc_p, which is held at VDDA while
+* tracking.
+XGDP1  gate_p   boot_top_p clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ follower, small so the top plate kicks the gate little at wake
+XGDP3  clamp_p  VDDA     casc_p casc_p sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode, takes the drop while the gate falls
+XGDP4  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate low while the top plate dips at wake
+XGDP2  casc_p   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XGCP   casc_p   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * The p-well junctions to the deep n-well (switch wells about 20 fF, clamp
-* islands about 6 fF) are left out. The kit's pw2dn diode on a well node stops
+* and cascode islands a few fF) are left out. The kit's pw2dn diode on a well node stops
 * the transient with a too-small timestep as the gate boosts, with area and
 * perimeter, with trap integration, and with the sidewall carried as area. The
 * junctions stay reverse biased in every mode, and their leakage runs from
@@ -127,10 +134,12 @@ XDRN1  drive_n  gate_n   boot_bot_n well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays within 50 mV of VSSA
 XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate discharge
-XGDN1  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ outruns the gate pull-up while the bottom plate falls
-XGDN2  clamp_n  hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XGCN   clamp_n  hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* gate discharge, as on the positive side
+XGDN1  gate_n   boot_top_n clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ follower, small so the top plate kicks the gate little at wake
+XGDN3  clamp_n  VDDA     casc_n casc_n sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode, takes the drop while the gate falls
+XGDN4  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate low while the top plate dips at wake
+XGDN2  casc_n   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XGCN   casc_n   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * deep n-well to substrate
 XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100

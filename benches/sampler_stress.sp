@@ -83,7 +83,7 @@ save v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v(vdda) v(xsamp.trk_b)
 + v(xsamp.boot_bot_p) v(xsamp.well_p) v(xsamp.boot_top_p) v(xsamp.nwell_p)
 + v(xsamp.bot_s_p) v(xsamp.drive_p) v(xsamp.clamp_p) v(xsamp.gate_n) v(xsamp.boot_bot_n)
 + v(xsamp.well_n) v(xsamp.boot_top_n) v(xsamp.nwell_n) v(xsamp.bot_s_n) v(xsamp.drive_n)
-+ v(xsamp.clamp_n)
++ v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
 tran 0.1n 3300n 0 0.5n
 
 let stop_time = 3300n
@@ -100,6 +100,6 @@ wrdata sampler_stress.txt v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v
 + v(xsamp.boot_top_p) v(xsamp.nwell_p) v(xsamp.bot_s_p) v(xsamp.drive_p)
 + v(xsamp.clamp_p) v(xsamp.gate_n) v(xsamp.boot_bot_n) v(xsamp.well_n)
 + v(xsamp.boot_top_n) v(xsamp.nwell_n) v(xsamp.bot_s_n) v(xsamp.drive_n)
-+ v(xsamp.clamp_n)
++ v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
 .endc
 .end

@@ -208,6 +208,91 @@ Fix
    the bottom plate once its switch has closed. The excursions are now
    -0.10 V and -0.08 V.
 
+4.6 Fast logic edges kicked nodes past the rails
+-----------------------------------------------
+
+Failed
+   ``sampler_stress`` at tt read 78 mV over the supply on the schematic. When
+   TRK fell, trk_b lifted ``track`` 76 mV above VDDA. Other nodes went 45 mV to
+   70 mV past a rail: the stack node ``track_s`` and the boot plates at PD's
+   edges, ``join`` when CALS fell, and ``bottom_hold`` and ``track_late`` at
+   the edges of hold. A long input inverter on TRK (l = 0.5 um) made it
+   worse, because TRK's own edge then lifted trk_b (206 mV).
+
+Cause
+   Minimum inverters switch these nodes in about 0.1 ns, and the gate-drain
+   capacitance of the next stage moves its output before that stage pulls
+   the other way.
+
+Fix
+   MIM capacitors on trk_b (2 x 2 um), cal_b and pd_int (3 x 3 um), pd_b
+   (7 x 7 um), ``track`` (4 x 4 um), ``bottom_hold`` (3 x 3 um) and ``join``
+   (2 x 2 um), and the delay capacitor grown from 6 x 6 to 7 x 7 um. Each
+   MIM's capacitance, measured at tt, is given beside it in the netlist.
+
+4.7 Boot bottom plate below VSSA as the gate boosts
+---------------------------------------------------
+
+Failed
+   In ``sampler_stress`` at ff the bottom plate fell 60 mV below VSSA when
+   tracking started.
+
+Cause
+   The gate drew its charge from the top plate in about 0.2 ns, faster than
+   the bottom-plate pull-down could hold the plate.
+
+Fix
+   The starter of the gate rise (XDRP2, XDRN2) is long (l = 0.5 um), so the
+   pull-up opens gradually. A long gate pull-up (XGUP at l = 0.3 um) also
+   cured the dip, but at hold the gate then fell ahead of its n-well and read
+   79 mV at tt, so it was not kept.
+
+4.8 Gate discharge cascode overstressed at ss
+---------------------------------------------
+
+Failed
+   ``sampler_stress`` at ss read 204 mV over the supply, drain to source of
+   the gate discharge cascode at the start of hold, and 111 mV between the
+   switch gate and the boot n-well. A weaker pull-down under the cascode and
+   an unfingered cascode brought it only to 160 mV. A weaker pull-down also
+   let the gate fall 56 mV below VSSA at tt.
+
+Cause
+   With its gate on VDDA the cascode conducts only once its source is a
+   threshold below VDDA. At ss, cold the threshold is near 0.65 V, so with the
+   gate boosted to 2.70 V (input 1.15 V) the drain-source voltage must exceed
+   1.67 V before any charge leaves the gate.
+
+Fix
+   A follower with its gate on the boot top plate (XGDP1) drives the clamp
+   node, which now stays about a threshold under the switch gate, and a
+   cascode with its gate on VDDA (XGDP3) sits between the clamp node and the
+   pull-down. The clamp node reaches about 2.1 V while tracking, so the
+   follower's p-well is placed in a deep n-well tied to ``nwell_p``.
+
+4.9 Switch gate below VSSA with the follower
+--------------------------------------------
+
+Failed
+   With the follower of note 4.8 at 6 um, ``sampler_stress`` at ss read
+   168 mV, the switch gate going 0.16 V below VSSA at wake. The bottom plate
+   was dragged 0.11 V below VSSA at the start of hold. With a 0.42 um
+   pull-down, the well pull-down later in hold still took the gate 54 mV
+   below VSSA.
+
+Cause
+   At wake the bottom plate is pulled down with the capacitor empty, so the
+   top plate falls from VDDA to about 0.2 V. The follower's gate is then low,
+   and its own gate capacitance couples the fall into the switch gate.
+
+Fix
+   The follower is 2 um wide, a 0.42 um device with its gate on VDDA (XGDP4)
+   holds the switch gate while the top plate is low, the pull-down (XGDP2) is
+   1 um, and the larger pd_b capacitor of note 4.6 slows the plates at PD's
+   edges. ``sampler_stress`` now reads 37.6 mV at tt, 47.2 mV at ss and
+   39.5 mV at ff over the supply (schematic, runs ``build/stress_tt4``,
+   ``build/stress_ss4`` and ``build/stress_ff4``).
+
 5. TCC comparator
 =================
 
