@@ -102,12 +102,12 @@ XGDP4  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 XGDP2  casc_p   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XGCP   casc_p   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* The p-well junctions to the deep n-well (switch wells about 20 fF, clamp
-* and cascode islands a few fF) are left out. The kit's pw2dn diode on a well node stops
-* the transient with a too-small timestep as the gate boosts, with area and
-* perimeter, with trap integration, and with the sidewall carried as area. The
-* junctions stay reverse biased in every mode, and their leakage runs from
-* VDDA to VSSA without touching a top plate.
+* The p-well junctions to the deep n-well (switch wells about 20 fF, follower
+* and cascode islands about 7 fF) are left out. The kit's pw2dn diode stops the
+* transient with a too-small timestep in sampler_sfdr, with all six junctions,
+* without the cascode islands, and with the switch wells alone. The junctions
+* stay reverse biased in every mode, and their leakage runs from VDDA or the
+* boot n-well to VSSA without touching a top plate.
 
 * ---- Bootstrapped switch, negative side --------------------------------------
 

@@ -293,6 +293,44 @@ Fix
    39.5 mV at ff over the supply (schematic, runs ``build/stress_tt4``,
    ``build/stress_ss4`` and ``build/stress_ff4``).
 
+4.10 Well junctions still stall the transient
+---------------------------------------------
+
+Failed
+   The p-well to deep n-well junctions were tried again on the sampler of
+   note 4.9 with the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn``,
+   at tt, in ``hold_droop`` and ``sampler_sfdr``, the benches unchanged. The
+   switch wells were given 44 um2 and 27 um (20.3 fF at 0.9 V reverse bias, tt)
+   and the follower and cascode islands 12 um2 and 14 um (7.5 fF), each
+   island's deep n-well on ``nwell_p`` for the follower and on VDDA for the
+   cascode.
+
+   1. All six junctions. ngspice printed "Timestep too small; time =
+      2.0953e-08, timestep = 2.5e-22: trouble with node "vpd#branch"" in
+      ``hold_droop`` and "time = 2.08298e-08, timestep = 6.25e-22: trouble
+      with node "vjcal#branch"" in ``sampler_sfdr``.
+   2. Without the cascode islands. "time = 2.2146e-08, timestep = 2.5e-22"
+      in ``hold_droop`` and "time = 2.09317e-08, timestep = 6.25e-22: trouble
+      with node "xjoin.boot_bot_n"" in ``sampler_sfdr``. A cascode island
+      alone, on either side, also stopped ``hold_droop`` at 20.96 ns to
+      21.13 ns, with the island 0.12 V reverse biased, and so did all six
+      junctions with the cascode island's deep n-well moved to ``nwell_p``
+      (21.08 ns).
+   3. The switch wells alone. ``hold_droop`` ran to the end (0 LSB), and
+      ``sampler_sfdr`` stopped with "time = 2.79621e-08, timestep = 6.25e-22:
+      trouble with node "xjoin.boot_bot_n"".
+
+Cause
+   Not found. Every stop came within 8 ns of the first gate boost. The
+   single-island stops of attempt 2 were traced in a copy of the
+   ``hold_droop`` deck cut at 21.2 ns, and there every junction was reverse
+   biased and every node voltage was smooth up to the stop, so no circuit
+   event was found.
+
+Fix
+   None yet. The junctions stay out of the schematic, with the reason beside
+   the well nodes, and stay listed as pending.
+
 5. TCC comparator
 =================
 
