@@ -209,7 +209,7 @@ Fix
    -0.10 V and -0.08 V.
 
 4.6 Fast logic edges kicked nodes past the rails
------------------------------------------------
+------------------------------------------------
 
 Failed
    ``sampler_stress`` at tt read 78 mV over the supply on the schematic. When
