@@ -27,7 +27,7 @@ XTRN2  track    pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 XTRP1  track_s  pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ series pair, doubled
 XTRP2  track    trk_b    track_s VDDA sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XTRK   track_s  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack node at VDDA, else PD kicks it 0.2 V above
-XTRC   track    VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, absorbs the kicks of trk_b and of the gates track drives
+XTRC   track    VSSA     sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 52 fF, absorbs the kicks of trk_b and of the gates track drives
 
 * hold, also high in power-down
 XHON   hold     track    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the gate discharge
@@ -82,6 +82,7 @@ XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0
 XNWP1  nwell_p  boot_top_p VDDA nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWP2  nwell_p  VDDA  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWP3  nwell_p  boot_bot_p boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the well to the top plate while the capacitor is charged
+XNWP4  nwell_p  gate_p   boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the well to the top plate while the switch is off, else it keeps an overshoot above VDDA
 
 * gate drive
 XGUP   gate_p   drive_p  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
@@ -127,6 +128,7 @@ XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0
 XNWN1  nwell_n  boot_top_n VDDA nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWN2  nwell_n  VDDA  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWN3  nwell_n  boot_bot_n boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the well to the top plate while the capacitor is charged
+XNWN4  nwell_n  gate_n   boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the well to the top plate while the switch is off, else it keeps an overshoot above VDDA
 
 * gate drive
 XGUN   gate_n   drive_n  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
