@@ -5,11 +5,12 @@
 .subckt tcc_latch X Y CMP CMPB RUN VDDA VSSA
 
 * ---- Inputs from X and Y -------------------------------------------------------
-* The reset devices hold outx and outy low until X or Y falls near one NMOS
-* threshold, so the latch fires late in the stage's swing. They are strong and the
-* input PMOS weak, which keeps the trip point low.
-XMRX outx X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the trip point near VTN
-XMRY outy Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The reset devices hold outx and outy low until X or Y falls to about 0.55 V at
+* tt, so the latch fires late in the stage's swing. They are strong low-threshold
+* devices and the input PMOS weak, which keeps the trip point low. Their larger
+* drains also lower the outputs' reset kT/C.
+XMRX outx X VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/0.15 um regular devices fired about 0.1 ns earlier with 13 % more latch noise at tt
+XMRY outy Y VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIX topx X VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while X is high, so no clock and no reset current
 XMIY topy Y VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -40,13 +41,14 @@ XMH2NA CMPB sety stack2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 XMH2NB stack2 CMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- Stage stop --------------------------------------------------------------
-* RUN = setx AND sety falls once either side has decided and turns the stage's
-* tail off, so X and Y stop near the trip point instead of falling to VSSA.
-XMDPA runb setx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDPB runb sety VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDNA runb setx stack3 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMDNB stack3 sety VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRP RUN runb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMRN RUN runb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RUN = NOR(outx, outy) turns the stage's tail off as soon as either output leaves
+* reset, so X and Y stop about 0.1 V past the firing point. Two PMOS stacks in
+* swapped order load outx and outy alike.
+XMDPA stacka outx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDPB RUN outy stacka VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDPC stackb outy VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDPD RUN outx stackb VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDNA RUN outx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low switching point, so the stop comes early
+XMDNB RUN outy VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .ends tcc_latch

@@ -15,9 +15,11 @@ from device_lines import mos
 
 INPUT_FINGERS = 16     # a side; 1.25 times fewer than the branches
 BRANCH_FINGERS = 10    # pair 2; pairs 1 and 0 take half each
-FINGER_W, FINGER_L = 0.84, 2   # about 140 fF of gate on each top plate
-TAIL_W, TAIL_L = 3.5, 0.5
-NODE_CAP_SIDE = 8.5    # um, MIM on X and on Y
+FINGER_W, FINGER_L = 1.19, 1.41   # gate area of 0.84/2 um, so about 140 fF on each top plate
+TAIL_W, TAIL_L = 4, 0.15    # CKC switch, short so the clock carries little gate
+LIMIT_W, LIMIT_L = 6, 1.5   # sets the integrating current
+STOP_W, STOP_L = 4, 0.3
+NODE_CAP_SIDE = 8.5    # um, MIM on X and on Y; 36 uW at tt allows about 8.8
 SWITCH_W_PER_FINGER = 0.3
 
 
@@ -50,15 +52,21 @@ def netlist():
         "* release moves neither far. Switches on the drains with the tail held at ground",
         "* would dump X/Y into the pairs' gate capacitance in 0.2 ns and kick the branch",
         "* gates by 90 mV during the decision.",
-        mos("XMTL", "tail", "CKC", "stop", "VSSA", "n", TAIL_W, TAIL_L, "X and Y reach the latch's trip point about 4.5 ns after release at tt"),
-        "* RUN falls once the latch has decided, so X and Y stop about 0.3 V below the",
-        "* trip point rather than discharging to VSSA.",
-        mos("XMST", "stop", "RUN", "VSSA", "VSSA", "n", 2, 0.15),
+        mos("XMTL", "tail", "CKC", "limit", "VSSA", "n", TAIL_W, TAIL_L),
+        "* The current limiter sits below the clocked switch with its gate on VDDA, so its",
+        "* area costs no clock charge. At 3.5/0.5 um on CKC the tail's flicker noise was",
+        "* a fifth of the stage noise at THR 000, where the two sides' unequal",
+        "* transconductances turn tail current into a difference.",
+        mos("XMLM", "limit", "VDDA", "stop", "VSSA", "n", LIMIT_W, LIMIT_L, "X and Y reach the latch's trip point about 5 ns after release at tt"),
+        "* RUN falls once the latch fires. X and Y still fall about 0.3 V past the trip",
+        "* point while the tail node charges, but no longer to VSSA.",
+        mos("XMST", "stop", "RUN", "VSSA", "VSSA", "n", STOP_W, STOP_L, "four times the area of 2/0.15 um for its flicker noise"),
         "",
-        "* Unit fingers are 0.84/2 um. With 0.42/2 um the stage ran deeper in inversion",
-        "* (common-mode shift 1.15 mV/mV) but its gain was 3.5 and its noise 438 uV. With",
-        "* 1.26/2 um the VRL halves near weak inversion moved the +/-1/4 thresholds out",
-        "* by 13 mV at ff, 85 C, and each top plate carried over 200 fF of gate.",
+        "* Unit fingers are 1.19/1.41 um, the gate area of 0.84/2 um at 1.7 times its",
+        "* W/L. The lower overdrive raised the worst gain from 4.2 to 5.4 at tt and",
+        "* moved the +/-1/4 thresholds in by 8.5 mV. Shorter fingers at the same width",
+        "* (0.84/1 um) doubled the flicker noise. With 0.42/2 um the stage ran deeper in",
+        "* inversion (common-mode shift 1.15 mV/mV) but its gain was 3.5.",
         "",
     ]
 
