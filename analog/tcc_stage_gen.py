@@ -15,11 +15,12 @@ from device_lines import mos
 
 INPUT_FINGERS = 16     # a side; 1.25 times fewer than the branches
 BRANCH_FINGERS = 10    # pair 2; pairs 1 and 0 take half each
-FINGER_W, FINGER_L = 1.19, 1.41   # gate area of 0.84/2 um, so about 140 fF on each top plate
+FINGER_W, FINGER_L = 1.0, 1.68   # gate area of 0.84/2 um, so about 140 fF on each top plate
 TAIL_W, TAIL_L = 4, 0.15    # CKC switch, short so the clock carries little gate
 LIMIT_W, LIMIT_L = 6, 1.5   # sets the integrating current
 STOP_W, STOP_L = 4, 0.3
-NODE_CAP_SIDE = 8.5    # um, MIM on X and on Y; 36 uW at tt allows about 8.8
+CROSS_W, CROSS_L = 2.6, 0.5   # worst gain 6.2 at tt and 5.6 at ss
+NODE_CAP_SIDE = 8.2    # um, MIM on X and on Y; holds the stage and latch near 35 uW at tt
 SWITCH_W_PER_FINGER = 0.3
 
 
@@ -42,6 +43,16 @@ def netlist():
         mos("XMRY", "Y", "CKC", "VDDA", "VDDA", "p", 1, 0.15),
         mos("XMEQ", "X", "CKC", "Y", "VDDA", "p", 0.5, 0.15),
         "",
+        ruled("Regenerative load"),
+        mos("XMCX", "X", "Y", "cross", "VDDA", "p", CROSS_W, CROSS_L),
+        mos("XMCY", "Y", "X", "cross", "VDDA", "p", CROSS_W, CROSS_L),
+        "* The header opens once RUN falls. Left on, the load pulled X and Y back up to",
+        "* 0.65 V after the stop, and the latch's reset devices began to discharge the",
+        "* held output.",
+        mos("XMHD", "cross", "runb", "VDDA", "VDDA", "p", 2, 0.15),
+        mos("XMRBP", "runb", "RUN", "VDDA", "VDDA", "p", 0.84, 0.15),
+        mos("XMRBN", "runb", "RUN", "VSSA", "VSSA", "n", 0.42, 0.15),
+        "",
         ruled("Integration nodes"),
         f"XCX X VSSA sky130_fd_pr__cap_mim_m3_1 w={NODE_CAP_SIDE:g} l={NODE_CAP_SIDE:g}"
         " $ with the drain junctions, sets the reset kT/C and the energy a decision",
@@ -54,19 +65,20 @@ def netlist():
         "* gates by 90 mV during the decision.",
         mos("XMTL", "tail", "CKC", "limit", "VSSA", "n", TAIL_W, TAIL_L),
         "* The current limiter sits below the clocked switch with its gate on VDDA, so its",
-        "* area costs no clock charge. At 3.5/0.5 um on CKC the tail's flicker noise was",
-        "* a fifth of the stage noise at THR 000, where the two sides' unequal",
+        "* area costs no clock charge. A 2/0.5 um limiter on CKC gave a fifth of the stage",
+        "* noise at THR 000 in flicker noise, because there the two sides' unequal",
         "* transconductances turn tail current into a difference.",
         mos("XMLM", "limit", "VDDA", "stop", "VSSA", "n", LIMIT_W, LIMIT_L, "X and Y reach the latch's trip point about 5 ns after release at tt"),
         "* RUN falls once the latch fires. X and Y still fall about 0.3 V past the trip",
         "* point while the tail node charges, but no longer to VSSA.",
         mos("XMST", "stop", "RUN", "VSSA", "VSSA", "n", STOP_W, STOP_L, "four times the area of 2/0.15 um for its flicker noise"),
         "",
-        "* Unit fingers are 1.19/1.41 um, the gate area of 0.84/2 um at 1.7 times its",
-        "* W/L. The lower overdrive raised the worst gain from 4.2 to 5.4 at tt and",
-        "* moved the +/-1/4 thresholds in by 8.5 mV. Shorter fingers at the same width",
-        "* (0.84/1 um) doubled the flicker noise. With 0.42/2 um the stage ran deeper in",
-        "* inversion (common-mode shift 1.15 mV/mV) but its gain was 3.5.",
+        "* Unit fingers are 1.0/1.68 um, the gate area of 0.84/2 um at 1.4 times its W/L.",
+        "* The lower overdrive raises the gain and moves the +/-1/4 thresholds inwards",
+        "* (4.4 mV at tt, 11 mV at ss). With 1.19/1.41 um the ss figure was 15 mV and the",
+        "* common-mode shift 1.9 mV/mV. Shorter fingers at the same width (0.84/1 um)",
+        "* doubled the flicker noise. With 0.42/2 um the stage ran deeper in inversion",
+        "* (common-mode shift 1.15 mV/mV) but its gain was 3.5.",
         "",
     ]
 
