@@ -13,14 +13,14 @@ from device_lines import mos
 
 # ---- Sizes ---------------------------------------------------------------------
 
-INPUT_FINGERS = 16     # a side; 1.25 times fewer than the branches
-BRANCH_FINGERS = 10    # pair 2; pairs 1 and 0 take half each
-FINGER_W, FINGER_L = 1.0, 1.68   # gate area of 0.84/2 um, so about 140 fF on each top plate
-TAIL_W, TAIL_L = 4, 0.15    # CKC switch, short so the clock carries little gate
-LIMIT_W, LIMIT_L = 6, 1.5   # sets the integrating current
+INPUT_FINGERS = 16                  # a side; 1.25 times fewer than the branches
+BRANCH_FINGERS = 10                 # pair 2; pairs 1 and 0 take half each
+FINGER_W, FINGER_L = 1.0, 1.68      # gate area of 0.84/2 um, so about 140 fF on each top plate
+TAIL_W, TAIL_L = 4, 0.15            # CKC switch, short so the clock carries little gate
+LIMIT_W, LIMIT_L = 6, 1.5           # sets the integrating current
 STOP_W, STOP_L = 4, 0.3
-CROSS_W, CROSS_L = 2.6, 0.5   # worst gain 6.2 at tt and 5.6 at ss
-NODE_CAP_SIDE = 8.2    # um, MIM on X and on Y; holds the stage and latch near 35 uW at tt
+CROSS_W, CROSS_L = 2.6, 0.5         # worst gain 6.2 at tt and 5.6 at ss
+NODE_CAP_SIDE = 8.2                 # um, MIM on X and on Y; holds stage and latch near 35 uW at tt
 SWITCH_W_PER_FINGER = 0.3
 
 
@@ -44,13 +44,13 @@ def netlist():
         mos("XMEQ", "X", "CKC", "Y", "VDDA", "p", 0.5, 0.15),
         "",
         ruled("Regenerative load"),
-        mos("XMCX", "X", "Y", "cross", "VDDA", "p", CROSS_W, CROSS_L),
+        mos("XMCX", "X", "Y", "cross", "VDDA", "p", CROSS_W, CROSS_L, "2/0.5 um left the worst gain at 6.0 at tt"),
         mos("XMCY", "Y", "X", "cross", "VDDA", "p", CROSS_W, CROSS_L),
         "* The header opens once RUN falls. Left on, the load pulled X and Y back up to",
         "* 0.65 V after the stop, and the latch's reset devices began to discharge the",
         "* held output.",
-        mos("XMHD", "cross", "runb", "VDDA", "VDDA", "p", 2, 0.15),
-        mos("XMRBP", "runb", "RUN", "VDDA", "VDDA", "p", 0.84, 0.15),
+        mos("XMHD", "cross", "runb", "VDDA", "VDDA", "p", 2, 0.15, "short, so it adds little resistance in series with the load"),
+        mos("XMRBP", "runb", "RUN", "VDDA", "VDDA", "p", 0.84, 0.15, "minimum inverter, drives the header only"),
         mos("XMRBN", "runb", "RUN", "VSSA", "VSSA", "n", 0.42, 0.15),
         "",
         ruled("Integration nodes"),

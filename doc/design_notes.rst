@@ -299,3 +299,119 @@ Fix
    None yet. The row is pending. The charge-limited integration of the plan,
    with a latch that fires on a partial swing or a stage gain above about 6,
    is the next attempt.
+
+5.7 Stage gain held by the threshold branches
+---------------------------------------------
+
+Failed
+   With 0.84/2 um unit fingers ``tcc_noise`` gave a worst stage gain of 4.24
+   at tt, 3.88 at ss and 4.00 at ff against 6 at tt and 5 at every corner.
+   Unit fingers of 1.19/1.41 um and 1.4/1.2 um (the same gate area), a weaker
+   tail and low-threshold latch reset devices raised the gain at THR 000 to
+   6.2 at tt, but the gain at THR 100 stayed at 5.4 at tt and 4.3 to 4.6 at
+   ss. Each figure is from ``tcc_noise`` on the schematic.
+
+Cause
+   At THR 100 the branch pairs are opposed and carry about two thirds of each
+   side's current with no signal. The VRL halves sit near weak inversion, so
+   their VRH partners carry almost all of it. A lower overdrive raises the
+   input pair's gm/I but not its share of the current, and below X = 0.5 V
+   the input pair leaves saturation, so a later trip point adds nothing. The
+   weakest tail tried (4/2 um) lowered the gain at THR 100 to 5.2.
+
+Fix
+   A cross-coupled PMOS pair of 2.6/0.5 um on X and Y regenerates their
+   difference late in the integration (see 5.9 for its header). With unit
+   fingers of 1.0/1.68 um the worst gain is 6.21 at tt, 5.60 at ss and 9.39
+   at ff (``tcc_noise``, schematic).
+
+5.8 Flicker noise of short fingers and of the tail
+--------------------------------------------------
+
+Failed
+   Unit fingers of 0.84/1 um raised the stage noise at THR 000 from 306 to
+   380 uV at tt. With 1.19/1.41 um fingers, a 2/0.5 um tail device on CKC
+   raised it from 311 to 347 uV (``tcc_noise`` at tt, schematic).
+
+Cause
+   Flicker noise counted from 1 kHz grew to 57 % of the stage's noise power
+   with the halved gate area. At THR 000 one side is carried by the VRH
+   branches and the other by the input pair. Their transconductances differ,
+   so the tail's flicker noise turns into a difference, 22 % of the stage's
+   noise power with the small tail device. The shares come from a per-device
+   split of the ``.noise`` analysis of the ``tcc_noise`` deck at tt.
+
+Fix
+   The unit fingers keep the 1.68 um2 gate area of 0.84/2 um. The integrating
+   current is set by a 6/1.5 um device with its gate on VDDA, below a 4/0.15 um
+   CKC switch, so its area does not load the clock. The stop device is
+   4/0.3 um. The tail's share is now under 3 %.
+
+5.9 Regenerative load recharged X and Y after the stop
+------------------------------------------------------
+
+Failed
+   With the PMOS pair on VDDA, X and Y rose from 0.33 to 0.65 V after RUN fell,
+   and the held latch output fell from 1.8 to 1.2 V by the end of the half
+   period (energy run of ``tcc_noise`` at tt, schematic).
+
+Cause
+   Both PMOS devices are fully on once X and Y are low, and the latch's reset
+   devices conduct again as X and Y rise. A falling output would also raise
+   RUN and restart the tail.
+
+Fix
+   A 2/0.15 um header, driven from RUN through an inverter, opens the load once
+   the latch fires. X and Y now stay at 0.27 V, and the energy a decision fell
+   from 1.64 to 1.55 pJ.
+
+5.10 Earlier stop left the overshoot
+------------------------------------
+
+Failed
+   RUN taken from a NOR of the latch outputs, one gate instead of three, still
+   let X and Y fall to 0.22 V, about 0.3 V past the trip point, and saved only
+   0.03 pJ a decision (``tcc_noise`` at tt, schematic).
+
+Cause
+   After the stop the tail node, which carries the sources and much of the
+   gate capacitance of all 72 fingers, keeps drawing charge from X and Y until
+   the fingers cut off.
+
+Fix
+   None. The NOR is kept for its lower gate count. The overshoot costs about a
+   fifth of the energy spent on X and Y.
+
+5.11 Noise above its budget at the power limit
+----------------------------------------------
+
+Failed
+   ``tcc_noise`` estimates 319 uV at tt, 318 uV at ss and 305 uV at ff
+   against 250 uV, at 1.58 pJ a decision (34.8 uW at tt).
+
+Cause
+   The stage noise falls only slowly with the node capacitance, because about
+   39 % of its power at THR 000 is flicker noise (mostly of the VRH branches),
+   which a longer integration does not reduce. The table below gives the
+   design of 5.7 to 5.9 at four node capacitor sizes, each from ``tcc_noise``
+   at tt_1v80_27c on the schematic. Power is the stage and latch at 11
+   decisions a conversion and 2 MS/s.
+
+   =============  ==========  =====  ===========  ==========
+   MIM side (um)  Noise (uV)  Gain   Energy (pJ)  Power (uW)
+   =============  ==========  =====  ===========  ==========
+   6 x 6          352.8       6.51   1.28         28.1
+   8.2 x 8.2      319.3       6.21   1.58         34.8
+   11 x 11        285.2       5.95   2.10         46.1
+   14 x 14        257.6       5.80   2.79         61.5
+   =============  ==========  =====  ===========  ==========
+
+   Even 14 x 14 um misses 250 uV. It would need about 61 uW for the comparator,
+   which with the rest of the converter (about 20 uW at tt) breaks the 60 uW
+   ``analog_power`` row. The gain falls with the capacitance because the
+   regenerative load sees a larger node.
+
+Fix
+   None within the power. The 8.2 x 8.2 um point keeps the comparator below
+   36 uW, and the ``power`` bench gives 50.9 uW for the converter at tt
+   (schematic), 9.1 uW below its row. The ``tcc_noise`` row stays pending.

@@ -69,19 +69,21 @@ samples where a row has them. The slow and fast corners are run by CI.
 | conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.39 LSB | schematic | 133 s |
 | first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 93 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | schematic | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 35.7 uW (VDDA 30.2, VREF 5.6) | schematic | 44 s |
+| analog_power (`power.analog_uw`) | at most 60 uW | 50.9 uW (VDDA 41.7, VREF 9.2) | schematic | 869 s |
 | powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 4.7 nA at tt | schematic | 14 s |
 | sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 109.4 dB | schematic | 37 s |
-| tcc_threshold_low, _mid, _high | within 45 mV, mean and 3 sigma of 30 samples | -17.5, -13.8, +18.8 mV | schematic | 893 s |
-| tcc_noise (project row) | at most 250 uV | 571 uV, not met (estimate from .noise) | schematic | 7 s |
+| tcc_threshold_low, _mid, _high | within 45 mV, mean and 3 sigma of 30 samples | +4.4, +0.1, -4.4 mV without mismatch | schematic | 50 s |
+| tcc_noise (project row) | at most 250 uV | 319 uV, not met (estimate from .noise) | schematic | 7 s |
 | hold_droop (project row) | at most 0.25 LSB | 0 LSB (below the simulator's resolution) | schematic | 2 s |
 | lsb_size (project row) | within 3 % | +0.19 % | schematic | 25 s |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
 | enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model | |
 
 The same tt runs on the schematics print these figures too. In
-`tcc_threshold` the comparator decides in 6.7 to 6.9 ns at 1 LSB over the 30
-samples, and in `tcc_noise` it costs 1.06 pJ a decision (23.2 uW at 2 MS/s).
+`tcc_threshold` the comparator decides in 6.7 ns at 1 LSB, and in `tcc_noise`
+it costs 1.58 pJ a decision (34.8 uW at 2 MS/s) with a worst stage gain of
+6.21. With 30 mismatch samples at ss_1v62_m40c, `tcc_threshold` gives
++18.4, +9.5 and -19.6 mV and decides in at most 8.8 ns.
 In `sampler_sfdr` the sampler's on-resistance is 102 ohm and its power 0.9 uW.
 In `cdac_lsb` the DAC's 128 LSB move settles to 1/4 LSB in 1.5 ns. The hold droop reads zero because the switch model carries almost
 no drain-source capacitance when off, so that row will mean more on the
@@ -131,6 +133,12 @@ the corners, from that run, is in the table below (schematics).
 | tcc_threshold_low, _mid, _high | -26.0, -13.9, +27.5 mV | ff, ss, ff |
 | hold_droop | 0.0002 LSB | ff_1v98_85c |
 | lsb_size | +0.44 % | ss_1v62_m40c |
+
+The TCC row of this table predates the regenerative load and the present unit
+fingers. For the present comparator the 30-sample `tcc_threshold` run at
+ss_1v62_m40c is given above, and `powerdown` at ff_1v98_85c gives 504.4 nA
+(schematic). The other corners of the TCC rows have not been rerun with
+mismatch.
 
 Rows not met or not built yet, and parts of the specification still to build
 (layouts, the model, the controller's flow, planted faults, the datasheet), are
