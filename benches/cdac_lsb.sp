@@ -14,8 +14,8 @@ VCM    vcm_src  0  {vcm}
 
 * ---- Sampler and comparator load ---------------------------------------------------
 * The sampler tracks vcm through 1 kOhm and then holds. The comparator input is a
-* stand-in with the gate area of the present tcc_stage input pair (15 fingers of
-* 0.42/2 um), biased in inversion so that it shows its largest gate capacitance.
+* stand-in gate of about 46 fF, the load of tcc_stage's input pair in reset (ac
+* at 0.9 V, tt), the state in which the DAC moves.
 VTRK  trk_src  0  PULSE(0 {vdd} 0 0.2n 0.2n 93.55n 500n)
 RTRK  trk_src  trk   200
 VCAL  cal_src  0  0
@@ -25,8 +25,8 @@ RPD   pd_src   pd    200
 RINP  vcm_src  inp   1k
 RINN  vcm_src  inn   1k
 XSAMP inp inn topp topn trk cals pd vdda 0 sampler
-XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
-XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=14.58 ps=14.58
+XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=14.58 ps=14.58
 
 * ---- Controls ---------------------------------------------------------------------
 * Slots of 500 ns (16 clocks): bit 7 alone, then every DUP together, then two equal

@@ -23,8 +23,8 @@ RPD   pd_src   pd    200
 RINP  vcm_src  inp   1k
 RINN  vcm_src  inn   1k
 XSAMP inp inn topp topn trk cals pd vdda 0 sampler
-XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
-XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=14.58 ps=14.58
+XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=14.58 ps=14.58
 
 * ---- Controls ---------------------------------------------------------------------
 * Each control is raised alone for 30 ns in its own 60 ns slot, DUP then DDN,

@@ -68,8 +68,8 @@ RSN   srcn vinn 1k
 * ---- Sampler, DAC and comparator input -------------------------------------------
 XSAMP vinp vinn topp topn trk cals pd vdda 0 sampler
 XDAC  topp topn up up up up up up up up up dn dn dn dn dn dn dn dn dn vref vdda 0 cdac
-XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
-XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+XMCP  0 topp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=14.58 ps=14.58
+XMCN  0 topn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=14.58 ps=14.58
 
 .option method=gear reltol=1e-4
 .control
