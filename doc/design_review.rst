@@ -231,7 +231,8 @@ this project.
        least 6 at tt and 5 at ss), with the X and Y capacitance sized for
        250 uV at every corner.
      - ``tcc_noise`` at every corner (noise, gain and energy a decision);
-       rows ``tcc_noise``, ``tcc_gain_typical`` and ``tcc_gain``
+       rows ``tcc_gain_typical`` and ``tcc_gain`` met, row ``tcc_noise``
+       pending at 319 uV with the noise against energy of design note 5.11
    * - R13
      - The fine DAC's 1 x 1 um units carry 2.9 % mismatch each by the kit's
        model; the DAC error in a typical worst of ten samples is about
@@ -304,7 +305,9 @@ this project.
      - minor
      - The kit's diode with the wells' area and perimeter, or three recorded
        attempts before it stays pending.
-     - ``hold_droop`` and ``sampler_sfdr`` with the junctions
+     - Three attempts with the kit's pw2dn diode in ``hold_droop`` and
+       ``sampler_sfdr`` stalled (design note 4.10); ``sampler_well_junction``
+       stays in ``signoff/pending``
    * - R22
      - A 0.95 Vpp sine converted after calibration gave 9.19 bits at ff: the
        first conversion after EN rose ran with the top-plate common mode
