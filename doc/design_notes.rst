@@ -373,6 +373,31 @@ Fix
    None yet. The junctions stay out of the schematic, with the reason beside
    the well nodes, and stay listed as pending.
 
+4.11 Stress over the limit at the cold crossings
+-----------------------------------------------
+
+Failed
+   ``make crossings`` read ``sampler_stress`` at 53.1 mV at ff, 1.98 V,
+   -40 C and at 55.7 mV at ss, 1.62 V, -40 C with the passives low. At ff the
+   boot n-well sat 45 mV above VDDA through power-down while the switch gate
+   was at VSSA (XCHP gate to bulk). At ss the rise of ``track`` kicked
+   ``drive_p`` and ``drive_n`` 56 mV above VDDA.
+
+Cause
+   The floating boot n-well follows the higher of VDDA and the top plate, and
+   nothing pulled it back after the top plate overshot at PD's rise. With the
+   MIM low, the 34 fF capacitor on ``track`` no longer slowed its edge enough.
+
+Fix
+   XNWP4 and XNWN4 tie each boot n-well to its top plate while the switch
+   gate is low, and the ``track`` capacitor is 5 x 5 um (about 52 fF). Two
+   other tries failed: tying the well in power-down only (gate on ``pd_b``)
+   moved the overshoot to the start of hold at ss (62.8 mV), and 9 fF on
+   ``drive_p`` and ``drive_n`` slowed the gate discharge, so the boot bottom
+   plates fell 57 to 115 mV below VSSA at the start of hold at tt, ff and
+   the hot crossings. The stress then read 32.5 to 47.3 mV at the three
+   corners and the five crossings.
+
 5. TCC comparator
 =================
 

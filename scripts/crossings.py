@@ -70,6 +70,8 @@ def write_doc(results, names):
         f"``make crossings`` on commit {commit()} ({today}). The corners are defined in",
         "``scripts/crossings.toml``. Rows with mismatch samples are not formed here",
         "(one run, nominal devices), so their figures are printed without a verdict.",
+        "Every other row of a bench is formed at the corner given, including rows",
+        "that the sign-off judges at one corner only (``tcc_gain_typical``, at tt).",
         "",
         "1. Corners",
         "==========",

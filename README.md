@@ -9,9 +9,11 @@ needed. A split capacitor DAC with one redundant 128 LSB bit resolves the fine
 bits and corrects coarse decisions, and a calibration mode measures the offset
 of each of the three comparator thresholds through that redundant overlap.
 
-The macro is at its first cut: every analog block is on transistors at
-schematic level, the controller is synthesisable SystemVerilog, and the whole
-converter converts at the typical corner. Nothing is drawn yet.
+Every analog block is on transistors at schematic level with estimated wire
+loads, and the controller is synthesisable SystemVerilog. The whole converter
+calibrates and converts at the three corners, with and without mismatch. The
+comparator's noise estimate is still above its budget (see `signoff/pending`),
+and nothing is drawn yet.
 
 ## 1. Block diagram
 
@@ -50,98 +52,104 @@ The macro has the following pins.
 | CAL_ERR | out | adjacent threshold offsets differ by more than 112 LSB |
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
 
-EN must stay high until BUSY falls for a calibration to complete. A
-calibration that EN cuts short keeps the old offsets and drops the request, so
-CAL must be raised again.
-
-## 3. Results
+EN must stay high until BUSY falls for a calibratio## 3. Results
 
 The figures below come from `signoff sim signoff/sugtar.toml BENCH --corner
-tt_1v80_27c`, one bench at a time on the schematics with estimated wire loads.
-The whole-converter benches (`adc_dc`, `wake`, `power`, `powerdown`) run the
-controller RTL in Icarus through `d_cosim`, built with CAL_AVG = 1 (one
-conversion a threshold, since transients carry no noise). CPU time is user
-plus system time of that `signoff sim` command at tt, for all 30 mismatch
-samples where a row has them. The slow and fast corners are run by CI.
+tt_1v80_27c --samples 0`, one bench at a time on the schematics with estimated
+wire loads and nominal devices. The whole-converter benches (`adc_dc`, `wake`,
+`power`, `cal_input`, `powerdown`) run the controller RTL in Icarus through
+`d_cosim`, built with CAL_AVG = 1 (one conversion a threshold, since
+transients carry no noise). CPU time is the user plus system time of that one
+nominal run. Rows with mismatch samples run the same bench once a sample (30
+for the threshold, decision and DNL rows, 3 for `conversion_mismatch`); their
+statistics come from CI (section 3.1).
 
 | Row | Limit | Figure at tt | Source | CPU at tt |
 |---|---|---|---|---|
-| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.39 LSB | schematic | 133 s |
-| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 93 s |
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.19 LSB | schematic | about 170 s |
+| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 174 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | schematic | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 50.9 uW (VDDA 41.7, VREF 9.2) | schematic | 869 s |
-| powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 4.7 nA at tt | schematic | 14 s |
-| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 109.4 dB | schematic | 37 s |
-| tcc_threshold_low, _mid, _high | within 45 mV, mean and 3 sigma of 30 samples | +4.4, +0.1, -4.4 mV without mismatch | schematic | 50 s |
-| tcc_noise (project row) | at most 250 uV | 319 uV, not met (estimate from .noise) | schematic | 7 s |
+| analog_power (`power.analog_uw`) | at most 60 uW | 51.9 uW (VDDA 42.6, VREF 9.2) over the sine | schematic | 656 s |
+| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.33 LSB | schematic | (same run) |
+| calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | schematic | 375 s |
+| powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 5.1 nA at tt | schematic | 21 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 106.4 dB | schematic | 73 s |
+| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | schematic | (same run) |
+| sampler_stress (project row) | at most 50 mV over the supply | 38.3 mV | schematic | 13 s |
 | hold_droop (project row) | at most 0.25 LSB | 0 LSB (below the simulator's resolution) | schematic | 2 s |
-| lsb_size (project row) | within 3 % | +0.19 % | schematic | 25 s |
+| lsb_size (project row) | within 3 % | +0.13 % | schematic | 35 s |
+| dac_dnl (project row) | at most 1 LSB, mean + 3 sigma of 30 samples | see section 3.1 | schematic | about 16 s a sample |
+| tcc_threshold_low, _mid, _high | within 45 mV, 30 samples | +4.4, +0.1, -4.4 mV without mismatch | schematic | 51 s a sample |
+| tcc_decision (project row) | at most 10 ns, 30 samples | 6.66 ns without mismatch | schematic | (same run) |
+| tcc_noise (project row) | at most 250 uV | 319 uV, not met (estimate from .noise) | schematic | 8 s |
+| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.21 | schematic | (same run) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
 | enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model | |
 
-The same tt runs on the schematics print these figures too. In
-`tcc_threshold` the comparator decides in 6.7 ns at 1 LSB, and in `tcc_noise`
-it costs 1.58 pJ a decision (34.8 uW at 2 MS/s) with a worst stage gain of
-6.21. With 30 mismatch samples at ss_1v62_m40c, `tcc_threshold` gives
-+18.4, +9.5 and -19.6 mV and decides in at most 8.8 ns.
-In `sampler_sfdr` the sampler's on-resistance is 102 ohm and its power 0.9 uW.
-In `cdac_lsb` the DAC's 128 LSB move settles to 1/4 LSB in 1.5 ns. The hold droop reads zero because the switch model carries almost
-no drain-source capacitance when off, so that row will mean more on the
-extracted cell.
+The same tt runs print these figures too. The comparator costs 1.58 pJ a
+decision (34.8 uW at 11 decisions a conversion), and its thresholds move by
+1.73 mV for each mV of top-plate common mode at the +/-1/4 thresholds and by
+less than 0.01 mV/mV at the middle one (`tcc_threshold`). The sampler's
+on-resistance is 103 ohm and its own power 2.7 uW (`sampler_sfdr`). The DAC's
+128 LSB move settles to 1/4 LSB in 1.6 ns (`cdac_lsb`). The hold droop reads
+zero because the switch model carries almost no drain-source capacitance when
+off, so that row will mean more on the extracted cell.
 
-In the same tt run of `adc_dc` (schematics), the converter first calibrates, which converts zero input (CALS shorts the top
-plates) through each kept threshold. The calibration found the comparator's
-thresholds at -266.5, +1.0 and +264.7 mV. Then it converts the eight DC inputs
-of the plan. The table lists its codes with the ideal code 512 + 1024 vin / VREF.
+The picture shows one comparator decision at +1 LSB from the `tcc_noise` run
+at tt (schematic). X and Y fall together while the latch outputs are held in
+reset, the latch fires once they near one NMOS threshold, and RUN then stops
+the stage, so X and Y stay near 0.3 V until the clock resets them.
+
+![tcc_noise at tt, one decision](doc/plots/tcc_decision_tt.png)
+
+In the `adc_dc` run at tt (nominal devices, schematics) the converter first
+calibrates, converting zero input (CALS joins the top plates) through each
+kept threshold. It found the thresholds at -253.4, +0.5 and +253.4 mV. Then it
+converts the eight DC inputs of the plan. The table lists its codes with the
+ideal code 512 + 1024 vin / VREF.
 
 | Input (V) | Code | Ideal | Quarter of the input | Quarter searched |
 |---|---|---|---|---|
-| -0.450 | 52 | 51.2 | 0 | 0 |
-| -0.255 | 251 | 250.9 | 0 | 1 |
+| -0.450 | 51 | 51.2 | 0 | 0 |
+| -0.255 | 251 | 250.9 | 0 | 0 |
 | -0.245 | 261 | 261.1 | 1 | 1 |
-| -0.005 | 506 | 506.9 | 1 | 1 |
+| -0.005 | 507 | 506.9 | 1 | 1 |
 | +0.005 | 517 | 517.1 | 2 | 2 |
-| +0.245 | 762 | 762.9 | 2 | 2 |
-| +0.255 | 772 | 773.1 | 3 | 2 |
-| +0.450 | 971 | 972.8 | 3 | 3 |
+| +0.245 | 763 | 762.9 | 2 | 2 |
+| +0.255 | 773 | 773.1 | 3 | 3 |
+| +0.450 | 973 | 972.8 | 3 | 3 |
 
-The inputs -0.255 V and +0.255 V took the neighbouring quarter in the coarse
-steps and still gave the right code through the redundant bit. The top-plate
-common mode 0.5 ns before each of the 11 decisions of every code conversion
-stays within 0.52 mV. The picture shows the conversion of -0.255 V: each
-decision (dots) is taken after the top plates have settled. The comparator's
-kickback dips the common mode by about 6 mV while it evaluates and the dip
-recovers in reset, before the next decision.
+The top-plate common mode 0.5 ns before each of the 11 decisions of every code
+conversion stays within 0.43 mV, and the first conversion after wake sits
+0.05 mV below the others. The picture shows one conversion of that run: each
+decision (dots) is taken after the top plates have settled, and the
+comparator's kickback dips the common mode by a few mV while it evaluates.
 
 ![adc_dc at tt, one conversion](doc/plots/adc_dc_tt.png)
 
-### 3.1 All three corners
+The `conversion_mismatch` row runs the same bench on three fixed-seed mismatch
+samples at tt. The table lists where each sample's calibration put the three
+thresholds, and the fit error of its eight codes.
 
-`.ci/run` on a clean clone of this tree took 494 s of wall time on 8 cores
-(`make test`: build, pytest and `signoff run signoff/sugtar.toml` at the three
-corners, the threshold rows with 30 mismatch samples at each). It ended in
-SIGNOFF OPEN, with only pending rows failing. The worst figure of each row over
-the corners, from that run, is in the table below (schematics).
+| Sample | Low (mV) | Middle (mV) | High (mV) | Fit error (LSB) |
+|---|---|---|---|---|
+| 1 | -251.5 | +2.4 | +257.3 | 0.19 |
+| 2 | -256.3 | -2.4 | +253.4 | 0.99 |
+| 3 | -252.4 | +0.5 | +254.4 | 1.12 |
 
-| Row | Worst figure | Corner |
-|---|---|---|
-| conversion (`adc_dc.fit_err_lsb`) | 0.64 LSB | ff_1v98_85c |
-| first_code_time | 719.1 ns | ss_1v62_m40c |
-| first_code_error | 1 LSB | ff_1v98_85c |
-| powerdown_current | 374.6 nA | ff_1v98_85c |
-| sampler_sfdr | 103.0 dB | ss_1v62_m40c |
-| tcc_threshold_low, _mid, _high | -26.0, -13.9, +27.5 mV | ff, ss, ff |
-| hold_droop | 0.0002 LSB | ff_1v98_85c |
-| lsb_size | +0.44 % | ss_1v62_m40c |
+@@CORNERS@@
 
-The TCC row of this table predates the regenerative load and the present unit
-fingers. For the present comparator the 30-sample `tcc_threshold` run at
-ss_1v62_m40c is given above, and `powerdown` at ff_1v98_85c gives 504.4 nA
-(schematic). The other corners of the TCC rows have not been rerun with
-mismatch.
+The block benches were also run once at the crossings of the ranges (ff at
+1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 1.98 V and 85 C, and the
+passives against the transistors) by `make crossings`, outside CI. Their
+figures are in `doc/crossings.rst`. Every row met there except `tcc_noise`
+(283 to 351 uV, listed as pending).
 
 Rows not met or not built yet, and parts of the specification still to build
 (layouts, the model, the controller's flow, planted faults, the datasheet), are
+listed with their reasons in `signoff/pending`.
+
+ts, the model, the controller's flow, planted faults, the datasheet), are
 listed with their reasons in `signoff/pending`.
 
 ## 4. Building and testing
@@ -152,6 +160,7 @@ Two commands do the whole set-up and run on a fresh machine:
 |---|---|
 | `make` | builds the controller and the generated DAC netlist, then runs the whole converter at the typical corner (`adc_dc`) and prints its codes and figures |
 | `make test` | what CI runs: the build, the pytest tests of every measurement, and `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs the block benches once at the crossing corners of `scripts/crossings.toml` and writes `doc/crossings.rst` (outside CI, about 25 CPU minutes) |
 
 `make` takes `CORNER=ss_1v62_m40c` or `CORNER=ff_1v98_85c` for the other
 corners. `.ci/run` installs the Python packages that the tests use and calls
@@ -160,7 +169,8 @@ corners. `.ci/run` installs the Python packages that the tests use and calls
 The project needs these tools on the path: `signoff` (the sign-off command,
 required), ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Yosys with
 `read_slang`, Python 3 with NumPy and pytest, and the SKY130 PDK under
-`$PDK_ROOT`. Matplotlib draws the plot in `doc/plots` (`scripts/plot_adc_dc.py`)
+`$PDK_ROOT`. Matplotlib draws the plots in `doc/plots` (`scripts/plot_adc_dc.py` and
+`scripts/plot_tcc_decision.py`, run with the repository on `PYTHONPATH`)
 and is not needed by CI.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
