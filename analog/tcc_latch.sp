@@ -6,21 +6,22 @@
 
 * ---- Inputs from X and Y -------------------------------------------------------
 * The reset devices hold outx and outy low until X or Y falls to about 0.55 V at
-* tt, so the latch fires late in the stage's swing. They are strong low-threshold
-* devices and the input PMOS weak, which keeps the trip point low. Their larger
-* drains also lower the outputs' reset kT/C.
-XMRX outx X VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/0.15 um regular devices fired about 0.1 ns earlier with 13 % more latch noise at tt
-XMRY outy Y VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tt, so the latch fires late in the stage's swing. They are wide and the input
+* PMOS weak, which keeps the trip point low. Their larger drains also lower the
+* outputs' reset kT/C.
+XMRX outx X VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2/0.15 um fired earlier and left the gain at 6.09 at tt
+XMRY outy Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIX topx X VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off while X is high, so no clock and no reset current
 XMIY topy Y VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Regenerative pair -------------------------------------------------------
-* Low-threshold devices: the outputs leave reset at about 0.5 V, where regular
-* devices at ss, 1.62 V and -40 C are nearly off and a 1 LSB decision took 11 ns.
-XMNX outx outy VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset against area
-XMNY outy outx VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPX outx outy topx VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset against area
-XMPY outy outx topy VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The outputs rise from 0 V while the NMOS pair, at ss, 1.62 V and -40 C, is still
+* off, so the PMOS pair regenerates alone at first. Both pairs are kept at minimum
+* length for speed. The offset they add is divided by the stage gain.
+XMNX outx outy VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.5 um added 0.4 ns at ss
+XMNY outy outx VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPX outx outy topx VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.5 um added 2.9 ns at ss
+XMPY outy outx topy VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Output buffers ----------------------------------------------------------
 * Equal inverters give outx and outy the same load whatever the held decision.
