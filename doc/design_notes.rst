@@ -606,6 +606,31 @@ Fix
    36 uW, and the ``power`` bench gives 50.9 uW for the converter at tt
    (schematic), 9.1 uW below its row. The ``tcc_noise`` row stays pending.
 
+5.12 Latch too slow on regular devices
+--------------------------------------
+
+Failed
+   With every low-threshold device of the latch swapped for a regular one of
+   the same size, a 1 LSB decision took 11.96 ns at ss_1v62_m40c against
+   10 ns (``tcc_threshold``, schematic). The energy a decision at tt rose from
+   1.58 to 1.67 pJ, or 36.7 uW against the stage and latch budget of 36 uW
+   (``tcc_noise`` at tt_1v80_27c, schematic).
+
+Cause
+   At ss, 1.62 V and -40 C the outputs start to rise while the regular NMOS
+   pair is still off, and the 4/0.5 um PMOS pair regenerated alone. In a
+   single-decision copy of the ``tcc_threshold`` deck at ss, the time from an
+   output reaching 10 % of VDDA to the fall of RUN grew from about 1.5 to
+   4.8 ns. The tail ran on through that time and drew X and Y further down,
+   which cost the extra energy.
+
+Fix
+   Both regenerative pairs are at minimum length (NMOS 2/0.15 um, PMOS
+   4/0.15 um). A reset pair of 4/0.15 um holds the outputs a little longer
+   and restores the gain at tt, which 2/0.15 um left at 6.09. On the
+   schematic, ``tcc_threshold`` gives a decision of 8.82 ns at ss and
+   ``tcc_noise`` gives 316.4 uV, a gain of 6.20 and 1.50 pJ (33.0 uW) at tt.
+
 6. Capacitor DAC
 ================
 
