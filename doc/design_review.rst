@@ -232,7 +232,7 @@ this project.
        250 uV at every corner.
      - ``tcc_noise`` at every corner (noise, gain and energy a decision);
        rows ``tcc_gain_typical`` and ``tcc_gain`` met, row ``tcc_noise``
-       pending at 319 uV with the noise against energy of design note 5.11
+       pending at 316 uV with the noise against energy of design note 5.11
    * - R13
      - The fine DAC's 1 x 1 um units carry 2.9 % mismatch each by the kit's
        model; the DAC error in a typical worst of ten samples is about

@@ -80,14 +80,14 @@ statistics come from CI (section 3.1).
 | lsb_size (project row) | within 3 % | +0.13 % | schematic | 35 s |
 | dac_dnl (project row) | at most 1 LSB, mean + 3 sigma of 30 samples | see section 3.1 | schematic | about 16 s a sample |
 | tcc_threshold_low, _mid, _high | within 45 mV, 30 samples | +4.4, +0.1, -4.4 mV without mismatch | schematic | 51 s a sample |
-| tcc_decision (project row) | at most 10 ns, 30 samples | 6.66 ns without mismatch | schematic | (same run) |
-| tcc_noise (project row) | at most 250 uV | 319 uV, not met (estimate from .noise) | schematic | 8 s |
-| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.21 | schematic | (same run) |
+| tcc_decision (project row) | at most 10 ns, 30 samples | 6.56 ns without mismatch | schematic | (same run) |
+| tcc_noise (project row) | at most 250 uV | 316 uV, not met (estimate from .noise) | schematic | 8 s |
+| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.20 | schematic | (same run) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
 | enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model | |
 
-The same tt runs print these figures too. The comparator costs 1.58 pJ a
-decision (34.8 uW at 11 decisions a conversion), and its thresholds move by
+The same tt runs print these figures too. The comparator costs 1.50 pJ a
+decision (33.0 uW at 11 decisions a conversion), and its thresholds move by
 1.73 mV for each mV of top-plate common mode at the +/-1/4 thresholds and by
 less than 0.01 mV/mV at the middle one (`tcc_threshold`). The sampler's
 on-resistance is 103 ohm and its own power 2.7 uW (`sampler_sfdr`). The DAC's
