@@ -630,6 +630,8 @@ Fix
    and restores the gain at tt, which 2/0.15 um left at 6.09. On the
    schematic, ``tcc_threshold`` gives a decision of 8.82 ns at ss and
    ``tcc_noise`` gives 316.4 uV, a gain of 6.20 and 1.50 pJ (33.0 uW) at tt.
+   With 30 mismatch samples at ss the slowest decision is 9.01 ns and the
+   threshold errors reach +20.2, +11.2 and -20.1 mV at 3 sigma.
 
 6. Capacitor DAC
 ================

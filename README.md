@@ -69,8 +69,8 @@ statistics come from CI (section 3.1).
 | conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.19 LSB | schematic | about 170 s |
 | first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 174 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | schematic | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 51.9 uW (VDDA 42.6, VREF 9.2) over the sine | schematic | 656 s |
-| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.33 LSB | schematic | (same run) |
+| analog_power (`power.analog_uw`) | at most 60 uW | 50.3 uW (VDDA 41.1, VREF 9.2) over the sine | schematic | 656 s |
+| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.36 LSB | schematic | (same run) |
 | calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | schematic | 375 s |
 | powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 5.1 nA at tt | schematic | 21 s |
 | sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 106.4 dB | schematic | 73 s |
