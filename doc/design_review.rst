@@ -318,3 +318,102 @@ this project.
        ones, and the threshold's common-mode shift is kept low.
      - ``power`` bench, row ``sine_error`` at every corner; ``adc_dc`` prints
        the first conversion's common-mode step
+
+5. Review of the rebuilt comparator, join and boot wells
+========================================================
+
+The rebuilt TCC stage and latch, the calibration join and the boot n-well
+ties were read on paper by a reviewer who had read only the specification, the
+plan and those netlists. No simulation was part of the review. The sizes in
+the failing cases are the reviewer's estimates. The table lists each finding
+and what covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The join's channel charge lands on both top plates when a calibration
+       conversion releases it, and normal conversions never see that step.
+       Estimated at about 1.3 mV of common mode, so about 2.4 mV on the
+       +/-1/4 thresholds kept by calibration and about 0.5 bit of ENOB.
+     - serious
+     - The join is a single bootstrapped NMOS, whose charge is measured by
+       the whole-converter runs below rather than estimated.
+     - ``adc_dc`` at every corner (codes on both sides of each threshold,
+       rows ``conversion`` and ``conversion_mismatch``), ``power`` (row
+       ``sine_error``) and ``cal_input`` at every corner
+   * - N2
+     - The join holds the plates together while the first coarse decision of
+       a calibration conversion kicks them, and releases the kick when it
+       opens. Estimated at about 1.6 mV of differential offset common to the
+       three calibrated offsets.
+     - minor
+     - None. A common offset of the three thresholds is a converter offset,
+       which the specification does not bound.
+     - ``adc_dc`` prints the calibrated thresholds at every corner
+   * - N3
+     - The specification names nfet_01v8, pfet_01v8 and cap_mim_m3_1 for the
+       analog blocks. The join and six latch devices were low-threshold
+       devices.
+     - serious
+     - The latch is rebuilt on regular devices (design note 5.12) and the
+       join on a bootstrapped regular NMOS.
+     - ``tests/test_devices.py`` fails on any other kit device in
+       ``analog/``
+   * - N4
+     - The boot n-well tie (gate on the switch gate) could see the boot top
+       plate at VIN + VDDA with its gate at VSSA if the switch gate fell
+       before the boot bottom plate.
+     - serious
+     - None needed: the top plate falls with the gate, through the charge
+       PMOS.
+     - ``sampler_stress`` at every corner and at the five crossings
+       (``make crossings``)
+   * - N5
+     - The boot n-well could lag the top plate at the start of track and
+       forward-bias the charge PMOS, taking charge from the boot capacitor.
+     - serious
+     - None needed: the well selector ties the well to the top plate while
+       the capacitor is charged.
+     - ``sampler_stress`` (terminal differences include the bulk) and
+       ``sampler_sfdr`` at every corner
+   * - N6
+     - The regenerative PMOS load on X and Y conducts late at 1.62 V, so the
+       stage gain at firing could fall back towards that of the plain
+       integrator.
+     - serious
+     - None beyond the gain rows.
+     - Rows ``tcc_gain`` at every corner and ``tcc_noise``; ``tcc_noise`` at
+       the 1.62 V crossings in ``make crossings``
+   * - N7
+     - The load pair's mismatch enters the thresholds, estimated at 7 to
+       13 mV at 3 sigma, and its active window moves with VDDA.
+     - minor
+     - None. The threshold rows carry it.
+     - Rows ``tcc_threshold_low``, ``_mid`` and ``_high`` with 30 samples at
+       every corner; ``tcc_threshold`` at the crossings
+   * - N8
+     - With the tail's current device on VDDA, a 1 LSB decision at ss,
+       1.62 V, -40 C was estimated at 13 to 17 ns.
+     - serious
+     - None beyond the row.
+     - Row ``tcc_decision`` with 30 samples at every corner
+   * - N9
+     - If CKC rested at evaluate in power-down, X and Y would stay low and the
+       latch would draw current.
+     - serious if so
+     - None needed: the clock gate holds CKC in reset while PD is high.
+     - Row ``powerdown_current`` at ff, 1.98 V, 85 C
+   * - N10
+     - The join adds capacitance to the top plates, inside the 3 % parasitic
+       share.
+     - minor
+     - The DAC generator trims its fixed part by the measured sampler and
+       comparator loads.
+     - Row ``lsb_size`` at every corner
