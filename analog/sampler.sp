@@ -63,6 +63,7 @@ XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of cal_b
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, slows join_b so its rise no longer lifts join_casc above VDDA
 
 * ---- Bootstrapped switch, positive side --------------------------------------
 
@@ -148,10 +149,58 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 
 * ---- Calibration join --------------------------------------------------------
 
-* Low-threshold devices: a regular pair was 257 kOhm at 0.9 V at ss, 1.62 V,
-* -40 C, and 1.9 kOhm at tt, which left 2.4 % of a touch edge after the join.
-* Off, the pair leaks about 10 pA at ff, 1.98 V, 85 C with 0.5 V across it.
-XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ join under 700 ohm at 0.9 V, ss, cold
-XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ shortest low-threshold PMOS
+* Join switch. Its gate is lifted to TOPN + VDDA by its own boot capacitor, as
+* in the sampler switches, so its resistance holds at every common mode on
+* regular devices. Before the boost the gate sits at VDDA for about one
+* join_late delay, and the plates draw most of their difference together,
+* so the boosted gate stays within the supply of TOPP.
+XJSW   TOPP     join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ join under 700 ohm at ss, cold, 1.62 V
+XJBOT  join_boot_bot join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
+
+* The join well's junction to the deep n-well is left out, as for the switch
+* wells (note 4.10 of the design notes). It stays reverse biased in every mode.
+
+* join timing, as for the switches
+XJDN   join_late join_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDP   join_late join_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+XJHN1  join_well_hold join VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJHN2  join_well_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJHP1  join_well_hold_s join VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJHP2  join_well_hold join_late join_well_hold_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
+
+XJLN   join_bottom_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJLP   join_bottom_hold join_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJLC   join_bottom_hold VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* boot capacitor charge and power-down reset
+XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ holds the top plate near VDDA while PD lifts the bottom plate
+XJBD1  join_boot_bot join_bottom_hold join_bot_s VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJBD2  join_bot_s pd_b   VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJBU   join_boot_bot pd_b VDDA VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* floating n-well of the boot pmos
+XJNW1  join_nwell join_boot_top VDDA join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNW2  join_nwell VDDA join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNW3  join_nwell join_boot_bot join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate drive
+XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR1  join_drive join_gate join_boot_bot join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR2  join_drive join   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR3  join_drive join   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate discharge, follower and cascode as in the switches
+XJGD1  join_gate join_boot_top join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJGD3  join_clamp VDDA   join_casc join_casc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJGD4  join_gate VDDA    join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJGD2  join_casc join_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJGC   join_casc join_b  VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends sampler
