@@ -60,10 +60,10 @@ XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
-XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of cal_b
+XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, absorbs the kick of cal_b and slows join so it no longer lifts join_drive above VDDA
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, slows join_b so its rise no longer lifts join_casc above VDDA
+XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows join_b so its rise no longer lifts join_casc above VDDA
 
 * ---- Bootstrapped switch, positive side --------------------------------------
 
@@ -166,7 +166,7 @@ XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 10
 * join timing, as for the switches
 XJDN   join_late join_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDP   join_late join_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 XJHN1  join_well_hold join VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJHN2  join_well_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -180,8 +180,8 @@ XJLC   join_bottom_hold VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * boot capacitor charge and power-down reset
 XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ holds the top plate near VDDA while PD lifts the bottom plate
-XJBD1  join_boot_bot join_bottom_hold join_bot_s VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XJBD2  join_bot_s pd_b   VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJBD1  join_boot_bot join_bottom_hold join_bot_s VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the plate within 50 mV of VSSA while the gate takes its charge
+XJBD2  join_bot_s pd_b   VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJBU   join_boot_bot pd_b VDDA VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * floating n-well of the boot pmos
