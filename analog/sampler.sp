@@ -155,7 +155,8 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 * join_late delay, and the plates draw most of their difference together,
 * so the boosted gate stays within the supply of TOPP.
 XJSW   TOPP     join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ join under 700 ohm at ss, cold, 1.62 V
-XJBOT  join_boot_bot join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJBTN  join_boot_bot join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJBTP  join_boot_bot join_gate TOPP join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
@@ -180,7 +181,7 @@ XJLC   join_bottom_hold VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * boot capacitor charge and power-down reset
 XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ holds the top plate near VDDA while PD lifts the bottom plate
-XJBD1  join_boot_bot join_bottom_hold join_bot_s VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the plate within 50 mV of VSSA while the gate takes its charge
+XJBD1  join_boot_bot join_well_hold join_bot_s VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XJBD2  join_bot_s pd_b   VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJBU   join_boot_bot pd_b VDDA VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -193,7 +194,7 @@ XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0
 * gate drive
 XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDR1  join_drive join_gate join_boot_bot join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR2  join_drive join   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR2  join_drive join   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDR3  join_drive join   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate discharge, follower and cascode as in the switches
