@@ -160,6 +160,7 @@ XJBTP  join_boot_bot join_gate TOPP join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0
 XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
+XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * The join well's junction to the deep n-well is left out, as for the switch
 * wells (note 4.10 of the design notes). It stays reverse biased in every mode.
@@ -175,15 +176,9 @@ XJHP1  join_well_hold_s join VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XJHP2  join_well_hold join_late join_well_hold_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
 
-XJLN   join_bottom_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJLP   join_bottom_hold join_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJLC   join_bottom_hold VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
 * boot capacitor charge and power-down reset
-XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ holds the top plate near VDDA while PD lifts the bottom plate
-XJBD1  join_boot_bot join_well_hold join_bot_s VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the plate within 50 mV of VSSA while the gate takes its charge
-XJBD2  join_bot_s pd_b   VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJBU   join_boot_bot pd_b VDDA VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating n-well of the boot pmos
 XJNW1  join_nwell join_boot_top VDDA join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -201,7 +196,7 @@ XJDR3  join_drive join   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 XJGD1  join_gate join_boot_top join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJGD3  join_clamp VDDA   join_casc join_casc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJGD4  join_gate VDDA    join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJGD2  join_casc join_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJGD2  join_casc join_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJGC   join_casc join_b  VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends sampler

@@ -85,8 +85,8 @@ save v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v(vdda) v(xsamp.trk_b)
 + v(xsamp.well_n) v(xsamp.boot_top_n) v(xsamp.nwell_n) v(xsamp.bot_s_n) v(xsamp.drive_n)
 + v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
 + v(xsamp.join_gate) v(xsamp.join_well) v(xsamp.join_boot_top) v(xsamp.join_boot_bot) v(xsamp.join_nwell)
-+ v(xsamp.join_bot_s) v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
-+ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s) v(xsamp.join_bottom_hold)
++ v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
++ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s)
 tran 0.1n 3300n 0 0.5n
 
 let stop_time = 3300n
@@ -105,7 +105,7 @@ wrdata sampler_stress.txt v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v
 + v(xsamp.boot_top_n) v(xsamp.nwell_n) v(xsamp.bot_s_n) v(xsamp.drive_n)
 + v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
 + v(xsamp.join_gate) v(xsamp.join_well) v(xsamp.join_boot_top) v(xsamp.join_boot_bot) v(xsamp.join_nwell)
-+ v(xsamp.join_bot_s) v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
-+ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s) v(xsamp.join_bottom_hold)
++ v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
++ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s)
 .endc
 .end
