@@ -60,7 +60,7 @@ XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
-XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, absorbs the kick of cal_b and slows join so it no longer lifts join_drive above VDDA
+XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, absorbs the kick of cal_b and slows join so it no longer lifts join_drive above VDDA
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows join_b so its rise no longer lifts join_casc above VDDA
@@ -73,7 +73,8 @@ XWFP   well_p   gate_p   VINP  well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XWDP   well_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ faster than the bottom plate, so the well falls first
 XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
 
-* boot capacitor charge and power-down reset
+* The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
+* switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
 XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
 XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -119,7 +120,8 @@ XWFN   well_n   gate_n   VINN  well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XWDN   well_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ faster than the bottom plate, so the well falls first
 XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
 
-* boot capacitor charge and power-down reset
+* The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
+* switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
 XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
 XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -149,26 +151,29 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 
 * ---- Calibration join --------------------------------------------------------
 
-* Join switch. Its gate is lifted to TOPN + VDDA by its own boot capacitor, as
-* in the sampler switches, so its resistance holds at every common mode on
-* regular devices. Before the boost the gate sits at VDDA for about one
-* join_late delay, and the plates draw most of their difference together,
-* so the boosted gate stays within the supply of TOPP.
+* The join is a bootstrapped NMOS, built as the sampler switches with join and
+* join_b in place of track and hold. The boot bottom plate is lifted from both
+* top plates, so the boosted gate sits about VDDA above their mean and stays
+* within the supply of the lower plate while they settle. The plates lend the
+* charge that lifts the bottom plate and boosts the gate, and XJKC gives it
+* back when join_late rises, so the join moves the top-plate common mode by
+* less than 1 mV.
 XJSW   TOPP     join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ join under 700 ohm at ss, cold, 1.62 V
 XJBTN  join_boot_bot join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBTP  join_boot_bot join_gate TOPP join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 42 fF, also holds the bottom plate within 50 mV of VSSA while the gate takes its charge
 
-* The join well's junction to the deep n-well is left out, as for the switch
-* wells (note 4.10 of the design notes). It stays reverse biased in every mode.
+* The p-well junctions of join_well, join_clamp and join_casc to their deep
+* n-wells are left out, for the reason given at the switch wells. They stay
+* reverse biased in every mode.
 
-* join timing, as for the switches
+* join timing
 XJDN   join_late join_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDP   join_late join_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from join_b within 50 mV of the rails
 
 XJHN1  join_well_hold join VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJHN2  join_well_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -176,28 +181,29 @@ XJHP1  join_well_hold_s join VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XJHP2  join_well_hold join_late join_well_hold_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
 
-* boot capacitor charge and power-down reset
-XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
+* switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
+XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ brings the top plate down at release before the gate falls a supply below it
+XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ released with the well, else it fights the lift and drains the top plates
 
 * floating n-well of the boot pmos
 XJNW1  join_nwell join_boot_top VDDA join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJNW2  join_nwell VDDA join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJNW3  join_nwell join_boot_bot join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ well follows the falling top plate at release
 
 * gate drive
-XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate rise, so the lift keeps the bottom plate near VSSA
 XJDR1  join_drive join_gate join_boot_bot join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDR2  join_drive join   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDR3  join_drive join   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate discharge, follower and cascode as in the switches
+* gate discharge
 XJGD1  join_gate join_boot_top join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJGD3  join_clamp VDDA   join_casc join_casc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJGD4  join_gate VDDA    join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJGD2  join_casc join_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJGD2  join_casc join_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate fall, so the boot n-well keeps pace
 XJGC   join_casc join_b  VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJCC   join_casc VSSA    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XJCC   join_casc VSSA    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of join_b
 
 .ends sampler
