@@ -398,6 +398,85 @@ Fix
    the hot crossings. The stress then read 32.5 to 47.3 mV at the three
    corners and the five crossings.
 
+4.12 Bootstrapped join drained the top-plate common mode
+--------------------------------------------------------
+
+Failed
+   The join was rebuilt on regular devices as a bootstrapped NMOS (XJSW,
+   3 um), its boot bottom plate lifted from TOPN and held at VSSA until
+   join_late rose, as in the sampler switches. In ``sampler_stress`` at tt
+   (schematic, run ``build/jstress_tt3``) the top-plate common mode fell from
+   899.9 mV to 870.7 mV over the CALS clock and the plates were left 0.45 mV
+   apart after release. The calibrated +/-1/4 thresholds move about 1.7 mV for
+   each mV of common mode, so this would have moved them by some 50 mV.
+
+   1. A 2 um long lift device cut the drop to 11.5 mV (``build/jstress_tt6``).
+   2. Releasing the bottom plate with the well cut it to 2.4 mV
+      (``build/jstress_tt7``), but the bottom plate then fell 0.23 V below
+      VSSA while the gate took its charge (stress 231 mV over the supply).
+   3. Lift devices to both top plates and a slow gate rise gave 2.5 mV and
+      46.1 mV of stress at tt (``build/jstress_tt8``), but at ss, 1.62 V,
+      -40 C the bottom plate still fell 0.11 V below VSSA
+      (``build/jstress_ss8``).
+
+Cause
+   While the bottom plate was held, the lift device already conducted with
+   its gate at VDDA and ran a current from TOPN to VSSA for the whole
+   join_late delay. Without the hold, the gate's charge came out of the
+   bottom plate's few femtofarads. Any charge that lifts the bottom plate and
+   boosts the gate comes from the floating top plates.
+
+Fix
+   The bottom plate is released with the well and lifted from both plates
+   (XJBTN, XJBTP), and XJKC, about 42 fF from the bottom plate to join_late,
+   holds the plate near VSSA during the slow gate rise and gives the plates
+   their charge back when join_late rises. From CALS's rise to 38 ns later,
+   the join now moves the common mode by -0.65 to +0.67 mV and leaves the
+   plates 0.06 to 0.11 mV apart at tt, ss, ff and the five crossings
+   (``sampler_stress``, runs ``build/jstress_tt19``, ``build/jstress_ss19``,
+   ``build/jstress_ff19`` and ``build/jstress_x1`` to ``x5``).
+
+4.13 Join boot plates and edges past the rails
+----------------------------------------------
+
+Failed
+   ``sampler_stress`` on the bootstrapped join read 49.7 mV at tt, the boot
+   n-well 50 mV above VDDA as power-down lifted the bottom plate
+   (``build/jstress_tt1``). Once the bottom plate carried XJKC, its fall at
+   wake pulled join_late 0.32 V below VSSA (``build/jstress_tt9``). Other
+   runs read 47.6 mV at tt, ``join_casc`` lifted by join_b at release, and
+   62.6 mV at ss, ``join_drive`` lifted by the rise of join
+   (``build/jstress_tt2``, ``build/jstress_ss3``).
+
+Cause
+   The same fast edges and plate moves as in notes 4.6 and 4.11.
+
+Fix
+   The join's bottom plate stays at VSSA in power-down, so it has no pull-up
+   and makes no step at wake. join carries 4 x 4 um, join_b 3 x 3 um and
+   ``join_casc`` 2 x 2 um of MIM, and join_late 7 x 7 um.
+
+4.14 Boot n-well above the falling join gate
+--------------------------------------------
+
+Failed
+   With the bottom plate lifted by XJKC, ``sampler_stress`` read 277 mV at tt
+   at join release (``build/jstress_tt10``), XJCH gate to n-well. A 1 um
+   XJCH left 135 mV at tt, and with a slower gate fall, 103 mV at ss
+   (``build/jstress_tt11``, ``build/jstress_ss14``).
+
+Cause
+   The gate falls a full supply below the boot top plate before the plate can
+   come down, and the floating n-well follows the top plate.
+
+Fix
+   XJCH is 2 um, XJNW4 0.84 um, and the gate discharge is slowed by a long
+   pull-down (XJGD2, l = 0.6 um) with 9 fF on ``join_casc``. The stress now
+   reads 38.2 mV at tt, 46.8 mV at ss and 39.6 mV at ff, and 32.5 to 47.3 mV
+   at the five crossings, all on sampler devices outside the join
+   (``build/jstress_tt19``, ``build/jstress_ss19``, ``build/jstress_ff19``,
+   ``build/jstress_x1`` to ``x5``).
+
 5. TCC comparator
 =================
 
