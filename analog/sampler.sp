@@ -170,14 +170,25 @@ XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 42
 * n-wells are left out, for the reason given at the switch wells. They stay
 * reverse biased in every mode.
 
+* The bootstrapped join starts a few nanoseconds after CALS. CALS rises with
+* the fall of TRK, and a lift that began while the switches still conducted
+* took its charge from the inputs, so XJKC then raised the held common mode
+* by 2 mV.
+XJSN   join_start join_b VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJSP   join_start join_b VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJSC   join_start VSSA   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 52 fF, sets the delay
+XJSBN  join_start_b join_start VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJSBP  join_start_b join_start VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJSBC  join_start_b VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows join_start_b so its rise no longer lifts join_casc above VDDA
+
 * join timing
-XJDN   join_late join_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDP   join_late join_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDN   join_late join_start_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDP   join_late join_start_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from join_b within 50 mV of the rails
 
-XJHN1  join_well_hold join VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJHN1  join_well_hold join_start VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJHN2  join_well_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJHP1  join_well_hold_s join VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XJHP1  join_well_hold_s join_start VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJHP2  join_well_hold join_late join_well_hold_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
 
@@ -195,15 +206,15 @@ XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0
 * gate drive
 XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate rise, so the lift keeps the bottom plate near VSSA
 XJDR1  join_drive join_gate join_boot_bot join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR2  join_drive join   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR3  join_drive join   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR2  join_drive join_start   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR3  join_drive join_start   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate discharge
 XJGD1  join_gate join_boot_top join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJGD3  join_clamp VDDA   join_casc join_casc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJGD4  join_gate VDDA    join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJGD2  join_casc join_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate fall, so the boot n-well keeps pace
-XJGC   join_casc join_b  VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJGD2  join_casc join_start_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate fall, so the boot n-well keeps pace
+XJGC   join_casc join_start_b  VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCC   join_casc VSSA    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of join_b
 
 .ends sampler

@@ -86,7 +86,7 @@ save v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v(vdda) v(xsamp.trk_b)
 + v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
 + v(xsamp.join_gate) v(xsamp.join_well) v(xsamp.join_boot_top) v(xsamp.join_boot_bot) v(xsamp.join_nwell)
 + v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
-+ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s)
++ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s) v(xsamp.join_start) v(xsamp.join_start_b)
 tran 0.1n 3300n 0 0.5n
 
 let stop_time = 3300n
@@ -106,6 +106,6 @@ wrdata sampler_stress.txt v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v
 + v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
 + v(xsamp.join_gate) v(xsamp.join_well) v(xsamp.join_boot_top) v(xsamp.join_boot_bot) v(xsamp.join_nwell)
 + v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
-+ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s)
++ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s) v(xsamp.join_start) v(xsamp.join_start_b)
 .endc
 .end
