@@ -60,10 +60,10 @@ XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
-XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, absorbs the kick of cal_b and slows join so it no longer lifts join_drive above VDDA
+XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, absorbs the kick of cal_b
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows join_b so its rise no longer lifts join_casc above VDDA
+XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 
 * ---- Bootstrapped switch, positive side --------------------------------------
 
@@ -164,7 +164,8 @@ XJBTP  join_boot_bot join_gate TOPP join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0
 XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 42 fF, also holds the bottom plate within 50 mV of VSSA while the gate takes its charge
+XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, also holds the bottom plate within 50 mV of VSSA while the gate takes its charge
+XJBG   join_boot_bot VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * The p-well junctions of join_well, join_clamp and join_casc to their deep
 * n-wells are left out, for the reason given at the switch wells. They stay

@@ -428,7 +428,7 @@ Cause
 
 Fix
    The bottom plate is released with the well and lifted from both plates
-   (XJBTN, XJBTP), and XJKC, about 42 fF from the bottom plate to join_late,
+   (XJBTN, XJBTP), and XJKC, about 43 fF from the bottom plate to join_late,
    holds the plate near VSSA during the slow gate rise and gives the plates
    their charge back when join_late rises. From CALS's rise to 38 ns later,
    the join now moves the common mode by -0.65 to +0.67 mV and leaves the
@@ -454,7 +454,8 @@ Cause
 Fix
    The join's bottom plate stays at VSSA in power-down, so it has no pull-up
    and makes no step at wake. join carries 4 x 4 um, join_b 3 x 3 um and
-   ``join_casc`` 2 x 2 um of MIM, and join_late 7 x 7 um.
+   ``join_casc`` 2 x 2 um of MIM, and join_late 7 x 7 um. The drive's
+   starter now takes the slow join_start of note 4.15.
 
 4.14 Boot n-well above the falling join gate
 --------------------------------------------
@@ -476,6 +477,32 @@ Fix
    at the five crossings, all on sampler devices outside the join
    (``build/jstress_tt19``, ``build/jstress_ss19``, ``build/jstress_ff19``,
    ``build/jstress_x1`` to ``x5``).
+
+4.15 Calibrated thresholds moved by the bootstrapped join
+---------------------------------------------------------
+
+Failed
+   ``adc_dc`` at tt (schematic, run ``build/jdc_tt2``) read a fit error of
+   3.55 LSB with the join of notes 4.12 to 4.14. The calibrated thresholds
+   were -249.5, +0.5 and +248.5 mV, and every code stood 3 to 6 LSB nearer
+   mid-scale than the input. At the fine decisions the calibration
+   conversions held a top-plate common mode of 899.6 mV against 897.6 mV for
+   the code conversions. ``cal_input`` at tt still read 0 LSB
+   (``build/jcal_tt2``).
+
+Cause
+   CALS rises with the fall of TRK. The lift took its charge while the
+   switches still conducted, so the inputs gave it, and XJKC then returned it
+   to the held plates. The comparator's first decision also falls inside the
+   join.
+
+Fix
+   The bootstrapped part starts from join_start, a copy of join delayed by a
+   long-gate inverter with 52 fF, so the lift begins once the switches are
+   open. This alone left 3.06 LSB and thresholds of -249.5, +0.5 and
+   +249.5 mV, the calibration common mode still 1.9 mV high
+   (``build/jdc_tt3``). XJBG, about 20 fF from the boot bottom plate to VSSA,
+   makes the lift take that much more charge from the plates.
 
 5. TCC comparator
 =================
