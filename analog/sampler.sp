@@ -165,7 +165,7 @@ XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, also holds the bottom plate within 50 mV of VSSA while the gate takes its charge
-XJBG   join_boot_bot VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XJBG   join_boot_bot VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * The p-well junctions of join_well, join_clamp and join_casc to their deep
 * n-wells are left out, for the reason given at the switch wells. They stay
@@ -196,7 +196,7 @@ XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 
 * The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
 * switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
 XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ brings the top plate down at release before the gate falls a supply below it
-XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ released with the well, else it fights the lift and drains the top plates
+XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ released with the well, else it fights the lift and drains the top plates, and weak, so its pull at release kicks the gate no lower than VSSA
 
 * floating n-well of the boot pmos
 XJNW1  join_nwell join_boot_top VDDA join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
