@@ -151,21 +151,22 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 
 * ---- Calibration join --------------------------------------------------------
 
-* The join is a bootstrapped NMOS, built as the sampler switches with join and
-* join_b in place of track and hold. The boot bottom plate is lifted from both
+* The join is a bootstrapped NMOS, built as the sampler switches with join_start
+* and join_start_b in place of track and hold. The boot bottom plate is lifted from both
 * top plates, so the boosted gate sits about VDDA above their mean and stays
 * within the supply of the lower plate while they settle. The plates lend the
-* charge that lifts the bottom plate and boosts the gate, and XJKC gives it
-* back when join_late rises, so the join moves the top-plate common mode by
-* less than 1 mV.
+* charge that lifts the bottom plate and boosts the gate, and XJKC gives most
+* of it back when join_late rises. XJBG sets the part kept, so that the
+* calibration conversions make their fine decisions at the common mode of the
+* code conversions (adc_dc at tt, schematic).
 XJSW   TOPP     join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ join under 700 ohm at ss, cold, 1.62 V
 XJBTN  join_boot_bot join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBTP  join_boot_bot join_gate TOPP join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, also holds the bottom plate within 50 mV of VSSA while the gate takes its charge
-XJBG   join_boot_bot VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF
+XJBG   join_boot_bot VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, with XJKC holds the bottom plate near VSSA while the gate takes its charge
 
 * The p-well junctions of join_well, join_clamp and join_casc to their deep
 * n-wells are left out, for the reason given at the switch wells. They stay
@@ -183,9 +184,9 @@ XJSBP  join_start_b join_start VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 XJSBC  join_start_b VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows join_start_b so its rise no longer lifts join_casc above VDDA
 
 * join timing
-XJDN   join_late join_start_b  VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDP   join_late join_start_b  VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from join_b within 50 mV of the rails
+XJDN   join_late join_start_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDP   join_late join_start_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from join_start_b within 50 mV of the rails
 
 XJHN1  join_well_hold join_start VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJHN2  join_well_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -196,7 +197,7 @@ XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 
 * The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
 * switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
 XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ brings the top plate down at release before the gate falls a supply below it
-XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ released with the well, else it fights the lift and drains the top plates, and weak, so its pull at release kicks the gate no lower than VSSA
+XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ released with the well, so it never fights the lift, and weak, so its pull at release leaves the gate at VSSA
 
 * floating n-well of the boot pmos
 XJNW1  join_nwell join_boot_top VDDA join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -207,15 +208,15 @@ XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0
 * gate drive
 XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate rise, so the lift keeps the bottom plate near VSSA
 XJDR1  join_drive join_gate join_boot_bot join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR2  join_drive join_start   join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR3  join_drive join_start   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR2  join_drive join_start join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJDR3  join_drive join_start VDDA VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate discharge
 XJGD1  join_gate join_boot_top join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJGD3  join_clamp VDDA   join_casc join_casc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJGD4  join_gate VDDA    join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJGD2  join_casc join_start_b  VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate fall, so the boot n-well keeps pace
-XJGC   join_casc join_start_b  VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJCC   join_casc VSSA    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of join_b
+XJGD2  join_casc join_start_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate fall, so the boot n-well keeps pace
+XJGC   join_casc join_start_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJCC   join_casc VSSA    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of join_start_b
 
 .ends sampler

@@ -472,11 +472,12 @@ Cause
 
 Fix
    XJCH is 2 um, XJNW4 0.84 um, and the gate discharge is slowed by a long
-   pull-down (XJGD2, l = 0.6 um) with 9 fF on ``join_casc``. The stress now
-   reads 38.2 mV at tt, 46.8 mV at ss and 39.6 mV at ff, and 32.5 to 47.3 mV
-   at the five crossings, all on sampler devices outside the join
-   (``build/jstress_tt19``, ``build/jstress_ss19``, ``build/jstress_ff19``,
-   ``build/jstress_x1`` to ``x5``).
+   pull-down (XJGD2, l = 0.6 um) with 9 fF on ``join_casc``. With the
+   changes of note 4.15 as well, the stress reads 38.4 mV at tt, 46.8 mV at
+   ss and 39.3 mV at ff, and 32.5 to 47.3 mV at the five crossings, all on
+   sampler devices outside the join (``build/jstress_tt23``,
+   ``build/jstress_ss23``, ``build/jstress_ff23``, ``build/jstress_y1`` to
+   ``y5``).
 
 4.15 Calibrated thresholds moved by the bootstrapped join
 ---------------------------------------------------------
@@ -501,8 +502,17 @@ Fix
    long-gate inverter with 52 fF, so the lift begins once the switches are
    open. This alone left 3.06 LSB and thresholds of -249.5, +0.5 and
    +249.5 mV, the calibration common mode still 1.9 mV high
-   (``build/jdc_tt3``). XJBG, about 20 fF from the boot bottom plate to VSSA,
-   makes the lift take that much more charge from the plates.
+   (``build/jdc_tt3``). XJBG, from the boot bottom plate to VSSA, makes the
+   lift take more charge from the plates. At 3 x 3 um (about 20 fF) the fit
+   error was 1.58 LSB (``build/jdc_tt4``), and at 4.5 x 4.5 um (about 43 fF)
+   it is ADCFIT LSB with thresholds ADCTHR mV, and the calibration and code
+   conversions hold their fine decisions at ADCCM mV of common mode
+   (``build/jdc_tt6``). ``cal_input`` at tt reads CALIN LSB
+   (``build/jcal_tt6``). In ``sampler_stress`` the join now lowers the
+   common mode by 0.8 to 2.8 mV at tt, ss, ff and the five crossings, which
+   has no effect of its own there. XJBD1, the bottom-plate pull-down, is now
+   0.42/0.5 um. At 2 um its pull at release dragged the boot top plate below
+   VDDA, and the gate went 48 mV below VSSA at ff (``build/jstress_ff22``).
 
 5. TCC comparator
 =================
