@@ -494,8 +494,8 @@ Failed
 Cause
    CALS rises with the fall of TRK. The lift took its charge while the
    switches still conducted, so the inputs gave it, and XJKC then returned it
-   to the held plates. The comparator's first decision also falls inside the
-   join.
+   to the held plates. In ``sampler_stress`` CALS comes long after the
+   switches open, so the balance found there did not hold in the converter.
 
 Fix
    The bootstrapped part starts from join_start, a copy of join delayed by a
@@ -505,14 +505,19 @@ Fix
    (``build/jdc_tt3``). XJBG, from the boot bottom plate to VSSA, makes the
    lift take more charge from the plates. At 3 x 3 um (about 20 fF) the fit
    error was 1.58 LSB (``build/jdc_tt4``), and at 4.5 x 4.5 um (about 43 fF)
-   it is ADCFIT LSB with thresholds ADCTHR mV, and the calibration and code
-   conversions hold their fine decisions at ADCCM mV of common mode
-   (``build/jdc_tt6``). ``cal_input`` at tt reads CALIN LSB
-   (``build/jcal_tt6``). In ``sampler_stress`` the join now lowers the
-   common mode by 0.8 to 2.8 mV at tt, ss, ff and the five crossings, which
-   has no effect of its own there. XJBD1, the bottom-plate pull-down, is now
-   0.42/0.5 um. At 2 um its pull at release dragged the boot top plate below
+   it is 0.10 LSB with thresholds of -252.4, +0.5 and +252.4 mV. The
+   calibration conversions make their fine decisions at 897.7 mV of common
+   mode and the code conversions at 897.6 mV (``build/jdc_tt6``).
+   ``cal_input`` at tt reads 0 LSB (``build/jcal_tt6``). In
+   ``sampler_stress`` the join now lowers the common mode by 0.8 to 2.8 mV at
+   tt, ss, ff and the five crossings (the runs named in note 4.14). XJBD1,
+   the bottom-plate pull-down, is now 0.42/0.5 um. At 2 um its pull at release dragged the boot top plate below
    VDDA, and the gate went 48 mV below VSSA at ff (``build/jstress_ff22``).
+   With these changes ``sampler_sfdr`` reads a join of 267 ohm at tt,
+   268 ohm at ss and 291 ohm at ff, 178 to 400 ohm at the five crossings,
+   and 102.6 to 108.8 dB of SFDR (schematic, runs ``build/ksfdr_*``).
+   ``hold_droop`` at ff reads 0.0004 LSB (``build/kdroop_ff``) and
+   ``powerdown`` at ff, 1.98 V, 85 C reads 507 nA (``build/kpd_ff``).
 
 5. TCC comparator
 =================

@@ -66,7 +66,7 @@ statistics come from CI (section 3.1).
 
 | Row | Limit | Figure at tt | Source | CPU at tt |
 |---|---|---|---|---|
-| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.19 LSB | schematic | about 170 s |
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.10 LSB | schematic | about 170 s |
 | first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 174 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | schematic | (same run) |
 | analog_power (`power.analog_uw`) | at most 60 uW | 51.9 uW (VDDA 42.6, VREF 9.2) over the sine | schematic | 656 s |
@@ -74,8 +74,8 @@ statistics come from CI (section 3.1).
 | calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | schematic | 375 s |
 | powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 5.1 nA at tt | schematic | 21 s |
 | sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 106.4 dB | schematic | 73 s |
-| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | schematic | (same run) |
-| sampler_stress (project row) | at most 50 mV over the supply | 38.3 mV | schematic | 13 s |
+| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 267 ohm | schematic | (same run) |
+| sampler_stress (project row) | at most 50 mV over the supply | 38.4 mV | schematic | 13 s |
 | hold_droop (project row) | at most 0.25 LSB | 0 LSB (below the simulator's resolution) | schematic | 2 s |
 | lsb_size (project row) | within 3 % | +0.13 % | schematic | 35 s |
 | dac_dnl (project row) | at most 1 LSB, mean + 3 sigma of 30 samples | see section 3.1 | schematic | about 16 s a sample |
@@ -104,24 +104,24 @@ the stage, so X and Y stay near 0.3 V until the clock resets them.
 
 In the `adc_dc` run at tt (nominal devices, schematics) the converter first
 calibrates, converting zero input (CALS joins the top plates) through each
-kept threshold. It found the thresholds at -253.4, +0.5 and +253.4 mV. Then it
+kept threshold. It found the thresholds at -252.4, +0.5 and +252.4 mV. Then it
 converts the eight DC inputs of the plan. The table lists its codes with the
 ideal code 512 + 1024 vin / VREF.
 
 | Input (V) | Code | Ideal | Quarter of the input | Quarter searched |
 |---|---|---|---|---|
-| -0.450 | 51 | 51.2 | 0 | 0 |
-| -0.255 | 251 | 250.9 | 0 | 0 |
-| -0.245 | 261 | 261.1 | 1 | 1 |
+| -0.450 | 53 | 51.2 | 0 | 0 |
+| -0.255 | 252 | 250.9 | 0 | 0 |
+| -0.245 | 262 | 261.1 | 1 | 1 |
 | -0.005 | 507 | 506.9 | 1 | 1 |
 | +0.005 | 517 | 517.1 | 2 | 2 |
-| +0.245 | 763 | 762.9 | 2 | 2 |
-| +0.255 | 773 | 773.1 | 3 | 3 |
-| +0.450 | 973 | 972.8 | 3 | 3 |
+| +0.245 | 762 | 762.9 | 2 | 2 |
+| +0.255 | 772 | 773.1 | 3 | 3 |
+| +0.450 | 971 | 972.8 | 3 | 3 |
 
 The top-plate common mode 0.5 ns before each of the 11 decisions of every code
 conversion stays within 0.43 mV, and the first conversion after wake sits
-0.05 mV below the others. The picture shows one conversion of that run: each
+0.04 mV above the others. The picture shows one conversion of that run: each
 decision (dots) is taken after the top plates have settled, and the
 comparator's kickback dips the common mode by a few mV while it evaluates.
 
@@ -129,7 +129,9 @@ comparator's kickback dips the common mode by a few mV while it evaluates.
 
 The `conversion_mismatch` row runs the same bench on three fixed-seed mismatch
 samples at tt. The table lists where each sample's calibration put the three
-thresholds, and the fit error of its eight codes.
+thresholds, and the fit error of its eight codes. These samples were run on the sampler
+with the earlier low-threshold join and have not been run again on the
+bootstrapped one.
 
 | Sample | Low (mV) | Middle (mV) | High (mV) | Fit error (LSB) |
 |---|---|---|---|---|
