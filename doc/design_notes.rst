@@ -410,7 +410,7 @@ Failed
    apart after release. The calibrated +/-1/4 thresholds move about 1.7 mV for
    each mV of common mode, so this would have moved them by some 50 mV.
 
-   1. A 2 um long lift device cut the drop to 11.5 mV (``build/jstress_tt6``).
+   1. A lift device 2 um long cut the drop to 11.5 mV (``build/jstress_tt6``).
    2. Releasing the bottom plate with the well cut it to 2.4 mV
       (``build/jstress_tt7``), but the bottom plate then fell 0.23 V below
       VSSA while the gate took its charge (stress 231 mV over the supply).
@@ -434,7 +434,8 @@ Fix
    the join now moves the common mode by -0.65 to +0.67 mV and leaves the
    plates 0.06 to 0.11 mV apart at tt, ss, ff and the five crossings
    (``sampler_stress``, runs ``build/jstress_tt19``, ``build/jstress_ss19``,
-   ``build/jstress_ff19`` and ``build/jstress_x1`` to ``x5``).
+   ``build/jstress_ff19`` and ``build/jstress_x1`` to ``x5``). In the
+   converter this balance did not hold (note 4.15).
 
 4.13 Join boot plates and edges past the rails
 ----------------------------------------------
@@ -453,9 +454,9 @@ Cause
 
 Fix
    The join's bottom plate stays at VSSA in power-down, so it has no pull-up
-   and makes no step at wake. join carries 4 x 4 um, join_b 3 x 3 um and
-   ``join_casc`` 2 x 2 um of MIM, and join_late 7 x 7 um. The drive's
-   starter now takes the slow join_start of note 4.15.
+   and makes no step at wake. join carries 4 x 4 um of MIM, join_b and
+   join_start_b 3 x 3 um, ``join_casc`` 2 x 2 um and join_late 7 x 7 um. The
+   drive's starter now takes the slow join_start of note 4.15.
 
 4.14 Boot n-well above the falling join gate
 --------------------------------------------

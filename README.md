@@ -145,7 +145,9 @@ The block benches were also run once at the crossings of the ranges (ff at
 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 1.98 V and 85 C, and the
 passives against the transistors) by `make crossings`, outside CI. Their
 figures are in `doc/crossings.rst`. Every row met there except `tcc_noise`
-(283 to 351 uV, listed as pending).
+(283 to 351 uV, listed as pending). The sampler rows there predate the
+bootstrapped join, and the sampler's crossing figures with the join are in
+design notes 4.14 and 4.15.
 
 Rows not met or not built yet, and parts of the specification still to build
 (layouts, the model, the controller's flow, planted faults, the datasheet), are
