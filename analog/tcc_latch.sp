@@ -43,7 +43,8 @@ XMH2NB stack2 CMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 
 * ---- Stage stop --------------------------------------------------------------
 * RUN = NOR(outx, outy) turns the stage's tail off as soon as either output leaves
-* reset, so X and Y stop about 0.1 V past the firing point. Two PMOS stacks in
+* reset. X and Y still fall from about 0.56 V at firing to 0.29 V at tt (tcc_noise),
+* because the tail current decays as the stop device turns off. Two PMOS stacks in
 * swapped order load outx and outy alike.
 XMDPA stacka outx VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDPB RUN outy stacka VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

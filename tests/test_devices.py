@@ -1,0 +1,52 @@
+# =============================================================================
+# test_devices.py : kit devices of the analog netlists
+# =============================================================================
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# The deep n-well to substrate junction is a parasitic of the drawn well, not a
+# designed device, so it is the one model allowed beside the three of the
+# specification.
+ALLOWED = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__model__parasitic__diode_ps2dn",
+}
+
+
+def kit_models(path):
+    """Kit models named by the instance lines of a SPICE file."""
+    models = []
+    for line in Path(path).read_text().splitlines():
+        text = line.split("$")[0]
+        if not text.strip() or text.lstrip().startswith(("*", "+", ".")):
+            continue
+        models += [word for word in text.split() if word.startswith("sky130_")]
+    return models
+
+
+def foreign_models(path):
+    models = kit_models(path)
+    if not models:
+        raise ValueError(f"{path}: no kit device")
+    return sorted(set(models) - ALLOWED)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "analog").glob("*.sp")), ids=lambda p: p.name)
+def test_analog_blocks_use_the_specified_devices(path):
+    assert foreign_models(path) == []
+
+
+def test_a_low_threshold_device_is_found():
+    assert foreign_models(CASES / "devices_lvt.sp") == ["sky130_fd_pr__nfet_01v8_lvt"]
+
+
+def test_a_netlist_without_devices_fails():
+    with pytest.raises(ValueError):
+        foreign_models(CASES / "devices_none.sp")
