@@ -25,7 +25,7 @@ UNIT_FF = 4.945  # 1x2 um cap_mim_m3_1, ac at tt with the combined kit models
 # fixed part is trimmed by this much, so the whole side stays 1024 LSB. The
 # comparator figure is tcc_stage's input pair in reset, the state in which the
 # DAC moves and settles.
-SAMPLER_TOP_FF = 8.0       # switch drain, bootstrapped join and overlaps, in hold
+SAMPLER_TOP_FF = 35.7      # switch drain, low-threshold join pair and overlaps, in hold
 COMPARATOR_GATE_FF = 46.0  # 16 fingers of 1.0/1.68 um, tail off
 WIRE_FF = 10.0             # cwire_topp in sugtar_core
 TOP_PARASITIC_FF = SAMPLER_TOP_FF + COMPARATOR_GATE_FF + WIRE_FF

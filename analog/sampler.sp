@@ -60,10 +60,9 @@ XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
-XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, absorbs the kick of cal_b
+XJNC   join     VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of cal_b
 XJBN   join_b   join     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJBP   join_b   join     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJBC   join_b   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 
 * ---- Bootstrapped switch, positive side --------------------------------------
 
@@ -73,8 +72,7 @@ XWFP   well_p   gate_p   VINP  well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XWDP   well_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ faster than the bottom plate, so the well falls first
 XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
 
-* The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
-* switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
+* boot capacitor charge and power-down reset
 XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
 XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -120,8 +118,7 @@ XWFN   well_n   gate_n   VINN  well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XWDN   well_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ faster than the bottom plate, so the well falls first
 XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
 
-* The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
-* switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
+* boot capacitor charge and power-down reset
 XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ recharges in a few ns
 XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -151,72 +148,10 @@ XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=
 
 * ---- Calibration join --------------------------------------------------------
 
-* The join is a bootstrapped NMOS, built as the sampler switches with join_start
-* and join_start_b in place of track and hold. The boot bottom plate is lifted from both
-* top plates, so the boosted gate sits about VDDA above their mean and stays
-* within the supply of the lower plate while they settle. The plates lend the
-* charge that lifts the bottom plate and boosts the gate, and XJKC gives most
-* of it back when join_late rises. XJBG sets the part kept, so that the
-* calibration conversions make their fine decisions at the common mode of the
-* code conversions (adc_dc at tt, schematic).
-XJSW   TOPP     join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ join under 700 ohm at ss, cold, 1.62 V
-XJBTN  join_boot_bot join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJBTP  join_boot_bot join_gate TOPP join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJWF   join_well join_gate TOPN join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJWD   join_well join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJCB   join_boot_top join_boot_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-XJKC   join_boot_bot join_late sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF
-XJBG   join_boot_bot VSSA sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 43 fF, with XJKC holds the bottom plate near VSSA while the gate takes its charge
-
-* The p-well junctions of join_well, join_clamp and join_casc to their deep
-* n-wells are left out, for the reason given at the switch wells. They stay
-* reverse biased in every mode.
-
-* The bootstrapped join starts a few nanoseconds after CALS. CALS rises with
-* the fall of TRK, and a lift that began while the switches still conducted
-* took its charge from the inputs, so XJKC then raised the held common mode
-* by 2 mV.
-XJSN   join_start join_b VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJSP   join_start join_b VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJSC   join_start VSSA   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 52 fF, sets the delay
-XJSBN  join_start_b join_start VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJSBP  join_start_b join_start VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJSBC  join_start_b VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows join_start_b so its rise no longer lifts join_casc above VDDA
-
-* join timing
-XJDN   join_late join_start_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDP   join_late join_start_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDC   join_late VSSA    sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from join_start_b within 50 mV of the rails
-
-XJHN1  join_well_hold join_start VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJHN2  join_well_hold join_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJHP1  join_well_hold_s join_start VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJHP2  join_well_hold join_late join_well_hold_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJHK   join_well_hold_s join_well_hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
-
-* The bottom plate stays at VSSA in power-down. Sent to VDDA as in the
-* switches, its fall at wake pulled join_late 0.32 V below VSSA through XJKC.
-XJCH   join_boot_top join_gate VDDA join_nwell sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ brings the top plate down at release before the gate falls a supply below it
-XJBD1  join_boot_bot join_well_hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ released with the well, so it never fights the lift, and weak, so its pull at release leaves the gate at VSSA
-
-* floating n-well of the boot pmos
-XJNW1  join_nwell join_boot_top VDDA join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJNW2  join_nwell VDDA join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJNW3  join_nwell join_boot_bot join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJNW4  join_nwell join_gate join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ well follows the falling top plate at release
-
-* gate drive
-XJGU   join_gate join_drive join_boot_top join_nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate rise, so the lift keeps the bottom plate near VSSA
-XJDR1  join_drive join_gate join_boot_bot join_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR2  join_drive join_start join_boot_bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJDR3  join_drive join_start VDDA VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* gate discharge
-XJGD1  join_gate join_boot_top join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XJGD3  join_clamp VDDA   join_casc join_casc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJGD4  join_gate VDDA    join_clamp join_clamp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJGD2  join_casc join_start_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow gate fall, so the boot n-well keeps pace
-XJGC   join_casc join_start_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJCC   join_casc VSSA    sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, absorbs the kick of join_start_b
+* Low-threshold devices: a regular pair was 257 kOhm at 0.9 V at ss, 1.62 V,
+* -40 C, and 1.9 kOhm at tt, which left 2.4 % of a touch edge after the join.
+* Off, the pair leaks about 10 pA at ff, 1.98 V, 85 C with 0.5 V across it.
+XJOINN TOPP     join     TOPN  VSSA   sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ join under 700 ohm at 0.9 V, ss, cold
+XJOINP TOPP     join_b   TOPN  VDDA   sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ shortest low-threshold PMOS
 
 .ends sampler

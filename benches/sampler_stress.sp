@@ -84,9 +84,6 @@ save v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v(vdda) v(xsamp.trk_b)
 + v(xsamp.bot_s_p) v(xsamp.drive_p) v(xsamp.clamp_p) v(xsamp.gate_n) v(xsamp.boot_bot_n)
 + v(xsamp.well_n) v(xsamp.boot_top_n) v(xsamp.nwell_n) v(xsamp.bot_s_n) v(xsamp.drive_n)
 + v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
-+ v(xsamp.join_gate) v(xsamp.join_well) v(xsamp.join_boot_top) v(xsamp.join_boot_bot) v(xsamp.join_nwell)
-+ v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
-+ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s) v(xsamp.join_start) v(xsamp.join_start_b)
 tran 0.1n 3300n 0 0.5n
 
 let stop_time = 3300n
@@ -104,8 +101,5 @@ wrdata sampler_stress.txt v(vinp) v(vinn) v(topp) v(topn) v(trk) v(cals) v(pd) v
 + v(xsamp.clamp_p) v(xsamp.gate_n) v(xsamp.boot_bot_n) v(xsamp.well_n)
 + v(xsamp.boot_top_n) v(xsamp.nwell_n) v(xsamp.bot_s_n) v(xsamp.drive_n)
 + v(xsamp.clamp_n) v(xsamp.casc_p) v(xsamp.casc_n)
-+ v(xsamp.join_gate) v(xsamp.join_well) v(xsamp.join_boot_top) v(xsamp.join_boot_bot) v(xsamp.join_nwell)
-+ v(xsamp.join_drive) v(xsamp.join_clamp) v(xsamp.join_casc) v(xsamp.join_late)
-+ v(xsamp.join_well_hold) v(xsamp.join_well_hold_s) v(xsamp.join_start) v(xsamp.join_start_b)
 .endc
 .end

@@ -520,6 +520,32 @@ Fix
    ``hold_droop`` at ff reads 0.0004 LSB (``build/kdroop_ff``) and
    ``powerdown`` at ff, 1.98 V, 85 C reads 507 nA (``build/kpd_ff``).
 
+4.16 Bootstrapped join off balance at ss and ff
+---------------------------------------------
+
+Failed
+   With the bootstrapped join of notes 4.12 to 4.15 and the DAC allowance set
+   for it, a CI run of ``signoff run`` (commit e433b20, schematics) read
+   ``conversion`` at 2.23 LSB at ss and 2.11 LSB at ff and ``sine_error`` at
+   0.80 LSB at ss and 0.73 LSB at ff. ``adc_dc`` printed the first
+   conversion's common mode 0.95 mV below the others at ss and 0.81 mV above
+   at ff, and calibrated thresholds of -246.6/+245.6 mV at ss and
+   -261.2/+261.2 mV at ff against -253.4/+253.4 mV at tt.
+
+Cause
+   The lift capacitors of the join's boot bottom plate return a charge that
+   follows VDDA, and their balance was set at tt only (note 4.15). The
+   calibration conversions then run at another top-plate common mode than
+   the code conversions, and the +/-1/4 thresholds move about 1.7 mV for each
+   mV of it.
+
+Fix
+   None in the time of this work. The low-threshold join, which met every row
+   at the three corners and the crossings, is back in the schematic, and the
+   join on regular devices stays listed as pending (join_regular_devices).
+   A join whose charge does not depend on the supply (for example a lift that
+   takes no charge from the plates) is the next attempt.
+
 5. TCC comparator
 =================
 

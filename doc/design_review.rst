@@ -343,8 +343,10 @@ and what covers it in this project.
        Estimated at about 1.3 mV of common mode, so about 2.4 mV on the
        +/-1/4 thresholds kept by calibration and about 0.5 bit of ENOB.
      - serious
-     - The join is a single bootstrapped NMOS, whose charge is measured by
-       the whole-converter runs below rather than estimated.
+     - None needed for the low-threshold join, whose offsets the runs below
+       meet at every corner. The bootstrapped join that replaced it moved
+       the calibration common mode by about 0.9 mV at ss and ff and failed
+       ``conversion`` (design note 4.16), as this finding predicted.
      - ``adc_dc`` at every corner (codes on both sides of each threshold,
        rows ``conversion`` and ``conversion_mismatch``), ``power`` (row
        ``sine_error``) and ``cal_input`` at every corner
@@ -362,10 +364,10 @@ and what covers it in this project.
        analog blocks. The join and six latch devices were low-threshold
        devices.
      - serious
-     - The latch is rebuilt on regular devices (design note 5.12) and the
-       join on a bootstrapped regular NMOS.
+     - The latch is rebuilt on regular devices (design note 5.12). The join
+       is still a low-threshold pair (pending as ``join_regular_devices``).
      - ``tests/test_devices.py`` fails on any other kit device in
-       ``analog/``
+       ``analog/``, with ``sampler.sp`` a listed known miss
    * - N4
      - The boot n-well tie (gate on the switch gate) could see the boot top
        plate at VIN + VDDA with its gate at VSSA if the switch gate fell
