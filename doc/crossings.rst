@@ -4,7 +4,7 @@ Sugtar crossings of ranges
 
 Each block's shortest benches were run once on the schematics with nominal
 devices at the corners where the specification's ranges cross, by
-``make crossings`` on commit 2c433a2 (2026-12-25). The corners are defined in
+``make crossings`` on commit d2fcfb8 (2026-12-25). The corners are defined in
 ``scripts/crossings.toml``. Rows with mismatch samples are not formed here
 (one run, nominal devices), so their figures are printed without a verdict.
 Every other row of a bench is formed at the corner given, including rows
@@ -44,20 +44,20 @@ The table lists what ``hold_droop`` printed at each crossing.
      - Figures
      - Rows
    * - ``ff_1v62_85c``
-     - p0=0.89794..0.89801, n0=0.89794..0.89801, p1=0.89794..0.89801, n1=0.89794..0.89801, droop_up_lsb=0.0002048, droop_down_lsb=0.0002048, droop_lsb=0.0002048
-     - hold_droop, met on the schematic: 0.0002048 LSB (at most 0.25) at ff_1v62_85c
+     - p0=0.89794..0.89802, n0=0.89794..0.89802, p1=0.89794..0.89802, n1=0.89794..0.89802, droop_up_lsb=0.0001024, droop_down_lsb=0.0001024, droop_lsb=0.0001024
+     - hold_droop, met on the schematic: 0.0001024 LSB (at most 0.25) at ff_1v62_85c
    * - ``ff_1v98_m40c``
-     - p0=0.89742..0.89748, n0=0.89742..0.89748, p1=0.89742..0.89748, n1=0.89742..0.89748, droop_up_lsb=0.0001024, droop_down_lsb=3.4106e-13, droop_lsb=0.0001024
-     - hold_droop, met on the schematic: 0.0001024 LSB (at most 0.25) at ff_1v98_m40c
+     - p0=0.89747..0.89749, n0=0.89747..0.89749, p1=0.89747..0.89749, n1=0.89747..0.89749, droop_up_lsb=0, droop_down_lsb=0, droop_lsb=0
+     - hold_droop, met on the schematic: 0 LSB (at most 0.25) at ff_1v98_m40c
    * - ``ss_1v98_85c``
-     - p0=0.89724..0.89773, n0=0.89724..0.89773, p1=0.89724..0.89773, n1=0.89724..0.89773, droop_up_lsb=0.0001024, droop_down_lsb=0.0001024, droop_lsb=0.0001024
-     - hold_droop, met on the schematic: 0.0001024 LSB (at most 0.25) at ss_1v98_85c
+     - p0=0.89723..0.89774, n0=0.89723..0.89774, p1=0.89723..0.89774, n1=0.89723..0.89774, droop_up_lsb=0, droop_down_lsb=0, droop_lsb=0
+     - hold_droop, met on the schematic: 0 LSB (at most 0.25) at ss_1v98_85c
    * - ``ss_1v62_m40c_passives_low``
-     - p0=0.89798..0.89805, n0=0.89798..0.89805, p1=0.89798..0.89805, n1=0.89798..0.89805, droop_up_lsb=0.0001024, droop_down_lsb=0, droop_lsb=0.0001024
-     - hold_droop, met on the schematic: 0.0001024 LSB (at most 0.25) at ss_1v62_m40c_passives_low
+     - p0=0.89802..0.89805, n0=0.89802..0.89805, p1=0.89802..0.89805, n1=0.89802..0.89805, droop_up_lsb=0, droop_down_lsb=0, droop_lsb=0
+     - hold_droop, met on the schematic: 0 LSB (at most 0.25) at ss_1v62_m40c_passives_low
    * - ``ff_1v98_85c_passives_high``
-     - p0=0.89744..0.89783, n0=0.89743..0.89783, p1=0.89744..0.89783, n1=0.89743..0.89783, droop_up_lsb=0.0001024, droop_down_lsb=0.0002048, droop_lsb=0.0002048
-     - hold_droop, met on the schematic: 0.0002048 LSB (at most 0.25) at ff_1v98_85c_passives_high
+     - p0=0.89743..0.89783, n0=0.89743..0.89783, p1=0.89743..0.89783, n1=0.89743..0.89783, droop_up_lsb=0, droop_down_lsb=0, droop_lsb=0
+     - hold_droop, met on the schematic: 0 LSB (at most 0.25) at ff_1v98_85c_passives_high
 
 The table lists what ``sampler_sfdr`` printed at each crossing.
 
@@ -69,20 +69,20 @@ The table lists what ``sampler_sfdr`` printed at each crossing.
      - Figures
      - Rows
    * - ``ff_1v62_85c``
-     - held_p=0.6614..1.1346, held_n=0.6614..1.1346, top=0.66007..1.1601, input=0.65899..1.159, pull=0.75..1.25, top_p=0.65079..1.1509, top_n=0.64918..1.149, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.5642e-06, track_ron_ohm=122.33, join_ohm=399.93, power_uw=2.5341, sfdr_db=102.64
-     - sampler_sfdr, met on the schematic: 102.645 dB (at least 68) at ff_1v62_85c; sampler_sfdr_stretch, met on the schematic: 102.645 dB (at least 74) at ff_1v62_85c; join_resistance, met on the schematic: 399.9348 ohm (at most 700) at ff_1v62_85c
+     - held_p=0.66141..1.1346, held_n=0.66141..1.1346, top=0.66007..1.1601, input=0.65899..1.159, pull=0.75..1.25, top_p=0.65019..1.1505, top_n=0.64981..1.1495, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.5615e-06, track_ron_ohm=122.33, join_ohm=198.14, power_uw=2.5297, sfdr_db=102.68
+     - sampler_sfdr, met on the schematic: 102.679 dB (at least 68) at ff_1v62_85c; sampler_sfdr_stretch, met on the schematic: 102.679 dB (at least 74) at ff_1v62_85c; join_resistance, met on the schematic: 198.1418 ohm (at most 700) at ff_1v62_85c
    * - ``ff_1v98_m40c``
-     - held_p=0.66081..1.1341, held_n=0.66081..1.1341, top=0.65965..1.1597, input=0.65903..1.159, pull=0.75..1.25, top_p=0.65044..1.1504, top_n=0.64956..1.1496, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.523e-06, track_ron_ohm=68.401, join_ohm=178.17, power_uw=3.0155, sfdr_db=108.78
-     - sampler_sfdr, met on the schematic: 108.78 dB (at least 68) at ff_1v98_m40c; sampler_sfdr_stretch, met on the schematic: 108.78 dB (at least 74) at ff_1v98_m40c; join_resistance, met on the schematic: 178.1715 ohm (at most 700) at ff_1v98_m40c
+     - held_p=0.66081..1.1342, held_n=0.66081..1.1342, top=0.65965..1.1597, input=0.65903..1.159, pull=0.75..1.25, top_p=0.65007..1.1502, top_n=0.64993..1.1498, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.523e-06, track_ron_ohm=68.401, join_ohm=73.872, power_uw=3.0155, sfdr_db=108.7
+     - sampler_sfdr, met on the schematic: 108.704 dB (at least 68) at ff_1v98_m40c; sampler_sfdr_stretch, met on the schematic: 108.704 dB (at least 74) at ff_1v98_m40c; join_resistance, met on the schematic: 73.87185 ohm (at most 700) at ff_1v98_m40c
    * - ``ss_1v98_85c``
-     - held_p=0.66147..1.134, held_n=0.66147..1.134, top=0.66009..1.1601, input=0.65899..1.159, pull=0.75..1.25, top_p=0.65078..1.1508, top_n=0.64922..1.1492, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.917e-06, track_ron_ohm=123.13, join_ohm=321.06, power_uw=3.7957, sfdr_db=106.57
-     - sampler_sfdr, met on the schematic: 106.568 dB (at least 68) at ss_1v98_85c; sampler_sfdr_stretch, met on the schematic: 106.568 dB (at least 74) at ss_1v98_85c; join_resistance, met on the schematic: 321.0599 ohm (at most 700) at ss_1v98_85c
+     - held_p=0.66148..1.134, held_n=0.66148..1.134, top=0.66009..1.1601, input=0.65899..1.159, pull=0.75..1.25, top_p=0.65015..1.1504, top_n=0.64985..1.1496, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.917e-06, track_ron_ohm=123.13, join_ohm=157.63, power_uw=3.7956, sfdr_db=106.48
+     - sampler_sfdr, met on the schematic: 106.477 dB (at least 68) at ss_1v98_85c; sampler_sfdr_stretch, met on the schematic: 106.477 dB (at least 74) at ss_1v98_85c; join_resistance, met on the schematic: 157.6327 ohm (at most 700) at ss_1v98_85c
    * - ``ss_1v62_m40c_passives_low``
-     - held_p=0.66145..1.1346, held_n=0.66145..1.1346, top=0.65993..1.1599, input=0.659..1.159, pull=0.75..1.25, top_p=0.65066..1.1507, top_n=0.64933..1.1493, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.077e-06, track_ron_ohm=104.27, join_ohm=274.72, power_uw=1.7447, sfdr_db=107.81
-     - sampler_sfdr, met on the schematic: 107.81 dB (at least 68) at ss_1v62_m40c_passives_low; sampler_sfdr_stretch, met on the schematic: 107.81 dB (at least 74) at ss_1v62_m40c_passives_low; join_resistance, met on the schematic: 274.7197 ohm (at most 700) at ss_1v62_m40c_passives_low
+     - held_p=0.66146..1.1346, held_n=0.66146..1.1346, top=0.65993..1.1599, input=0.659..1.159, pull=0.75..1.25, top_p=0.65023..1.1506, top_n=0.64977..1.1494, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-1.077e-06, track_ron_ohm=104.27, join_ohm=611.95, power_uw=1.7447, sfdr_db=108.72
+     - sampler_sfdr, met on the schematic: 108.717 dB (at least 68) at ss_1v62_m40c_passives_low; sampler_sfdr_stretch, met on the schematic: 108.717 dB (at least 74) at ss_1v62_m40c_passives_low; join_resistance, met on the schematic: 611.9475 ohm (at most 700) at ss_1v62_m40c_passives_low
    * - ``ff_1v98_85c_passives_high``
-     - held_p=0.66149..1.1342, held_n=0.66148..1.1342, top=0.65989..1.1599, input=0.65901..1.159, pull=0.75..1.25, top_p=0.65063..1.1507, top_n=0.64935..1.1493, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-2.5661e-06, track_ron_ohm=99.103, join_ohm=280.46, power_uw=5.081, sfdr_db=108.69
-     - sampler_sfdr, met on the schematic: 108.694 dB (at least 68) at ff_1v98_85c_passives_high; sampler_sfdr_stretch, met on the schematic: 108.694 dB (at least 74) at ff_1v98_85c_passives_high; join_resistance, met on the schematic: 280.4628 ohm (at most 700) at ff_1v98_85c_passives_high
+     - held_p=0.6615..1.1342, held_n=0.6615..1.1342, top=0.65989..1.1599, input=0.65901..1.159, pull=0.75..1.25, top_p=0.65011..1.1502, top_n=0.64989..1.1498, pull_p=0.7..1.2, pull_n=0.6..1.1, supply=-2.5624e-06, track_ron_ohm=99.103, join_ohm=92.425, power_uw=5.0735, sfdr_db=107.34
+     - sampler_sfdr, met on the schematic: 107.344 dB (at least 68) at ff_1v98_85c_passives_high; sampler_sfdr_stretch, met on the schematic: 107.344 dB (at least 74) at ff_1v98_85c_passives_high; join_resistance, met on the schematic: 92.42516 ohm (at most 700) at ff_1v98_85c_passives_high
 
 The table lists what ``sampler_stress`` printed at each crossing.
 
@@ -97,17 +97,17 @@ The table lists what ``sampler_stress`` printed at each crossing.
      - stress_v=1.6565, stress_over_supply_mv=36.501
      - sampler_stress, met on the schematic: 36.5006 mV (at most 50) at ff_1v62_85c
    * - ``ff_1v98_m40c``
-     - stress_v=2.0214, stress_over_supply_mv=41.427
-     - sampler_stress, met on the schematic: 41.4267 mV (at most 50) at ff_1v98_m40c
+     - stress_v=2.0227, stress_over_supply_mv=42.669
+     - sampler_stress, met on the schematic: 42.6686 mV (at most 50) at ff_1v98_m40c
    * - ``ss_1v98_85c``
-     - stress_v=2.0145, stress_over_supply_mv=34.468
-     - sampler_stress, met on the schematic: 34.4678 mV (at most 50) at ss_1v98_85c
+     - stress_v=2.0146, stress_over_supply_mv=34.58
+     - sampler_stress, met on the schematic: 34.5802 mV (at most 50) at ss_1v98_85c
    * - ``ss_1v62_m40c_passives_low``
-     - stress_v=1.6674, stress_over_supply_mv=47.346
-     - sampler_stress, met on the schematic: 47.3462 mV (at most 50) at ss_1v62_m40c_passives_low
+     - stress_v=1.6673, stress_over_supply_mv=47.335
+     - sampler_stress, met on the schematic: 47.3353 mV (at most 50) at ss_1v62_m40c_passives_low
    * - ``ff_1v98_85c_passives_high``
-     - stress_v=2.0125, stress_over_supply_mv=32.523
-     - sampler_stress, met on the schematic: 32.5228 mV (at most 50) at ff_1v98_85c_passives_high
+     - stress_v=2.0125, stress_over_supply_mv=32.522
+     - sampler_stress, met on the schematic: 32.5222 mV (at most 50) at ff_1v98_85c_passives_high
 
 3. TCC stage and latch
 ======================
@@ -175,20 +175,20 @@ The table lists what ``cdac_lsb`` printed at each crossing.
      - Figures
      - Rows
    * - ``ff_1v62_85c``
-     - vref_bench=1, vdd_bench=1.62, vd_a0=2.6582e-07, vd_a1=0.12495, vd_b0=2.9598e-07, vd_b1=0.3739, cm_ref=0.89778, cm_now=0.89778..0.89778, iref_conv=-6.4756e-06, idda_conv=-3.2372e-06, iref_idle=-5.9477e-10, idda_idle=-1.4657e-07, lsb_err_pct=-0.037573, settle_128_ns=1.011, settle_all_ns=1.0668, settle_ns=1.0668, cm_shift_mv=-0.0013, power_uw=11.72, leak_na=147.17
-     - lsb_size, met on the schematic: -0.03757265 % (at least -3, at most 3) at ff_1v62_85c
+     - vref_bench=1, vdd_bench=1.62, vd_a0=-2.2326e-13, vd_a1=0.1249, vd_b0=3.4445e-07, vd_b1=0.37373, cm_ref=0.89778, cm_now=0.89778..0.89778, iref_conv=-6.4757e-06, idda_conv=-3.2342e-06, iref_idle=-5.9393e-10, idda_idle=-1.4388e-07, lsb_err_pct=-0.08072, settle_128_ns=0.97184, settle_all_ns=1.0668, settle_ns=1.0668, cm_shift_mv=-0.003, power_uw=11.715, leak_na=144.47
+     - lsb_size, met on the schematic: -0.08072 % (at least -3, at most 3) at ff_1v62_85c
    * - ``ff_1v98_m40c``
-     - vref_bench=1, vdd_bench=1.98, vd_a0=-1.0736e-08, vd_a1=0.12494, vd_b0=5.2482e-07, vd_b1=0.37386, cm_ref=0.89717, cm_now=0.89717..0.89717, iref_conv=-6.3438e-06, idda_conv=-3.4278e-06, iref_idle=-9.0939e-11, idda_idle=-4.8161e-10, lsb_err_pct=-0.049591, settle_128_ns=1.8405, settle_all_ns=2.0415, settle_ns=2.0415, cm_shift_mv=-0.0009, power_uw=13.131, leak_na=0.57254
-     - lsb_size, met on the schematic: -0.04959141 % (at least -3, at most 3) at ff_1v98_m40c
+     - vref_bench=1, vdd_bench=1.98, vd_a0=-1.0045e-12, vd_a1=0.12492, vd_b0=6.208e-07, vd_b1=0.37379, cm_ref=0.89717, cm_now=0.89717..0.89717, iref_conv=-6.3438e-06, idda_conv=-3.4277e-06, iref_idle=-9.0058e-11, idda_idle=-4.5973e-10, lsb_err_pct=-0.06568, settle_128_ns=1.8404, settle_all_ns=2.0415, settle_ns=2.0415, cm_shift_mv=-0.0024, power_uw=13.131, leak_na=0.54978
+     - lsb_size, met on the schematic: -0.06568 % (at least -3, at most 3) at ff_1v98_m40c
    * - ``ss_1v98_85c``
-     - vref_bench=1, vdd_bench=1.98, vd_a0=1.757e-06, vd_a1=0.12527, vd_b0=-2.0102e-07, vd_b1=0.37483, cm_ref=0.8978, cm_now=0.8978..0.8978, iref_conv=-1.0082e-05, idda_conv=-3.8662e-06, iref_idle=-2.963e-10, idda_idle=-7.4173e-09, lsb_err_pct=0.21442, settle_128_ns=1.7477, settle_all_ns=1.998, settle_ns=1.998, cm_shift_mv=-0.0008, power_uw=17.737, leak_na=7.7136
-     - lsb_size, met on the schematic: 0.2144153 % (at least -3, at most 3) at ss_1v98_85c
+     - vref_bench=1, vdd_bench=1.98, vd_a0=-4.392e-13, vd_a1=0.12535, vd_b0=-2.0218e-07, vd_b1=0.37507, cm_ref=0.8978, cm_now=0.8978..0.8978, iref_conv=-1.0081e-05, idda_conv=-3.8664e-06, iref_idle=-2.9784e-10, idda_idle=-7.3248e-09, lsb_err_pct=0.28069, settle_128_ns=1.7205, settle_all_ns=1.9978, settle_ns=1.9978, cm_shift_mv=-0.0018, power_uw=17.737, leak_na=7.6227
+     - lsb_size, met on the schematic: 0.2806949 % (at least -3, at most 3) at ss_1v98_85c
    * - ``ss_1v62_m40c_passives_low``
-     - vref_bench=1, vdd_bench=1.62, vd_a0=-7.1042e-08, vd_a1=0.12492, vd_b0=3.4517e-07, vd_b1=0.37382, cm_ref=0.89782, cm_now=0.89782..0.89782, iref_conv=-6.3823e-06, idda_conv=-2.543e-06, iref_idle=-4.3128e-11, idda_idle=-1.1662e-10, lsb_err_pct=-0.060343, settle_128_ns=6.0865, settle_all_ns=6.0528, settle_ns=6.0865, cm_shift_mv=-0.0012, power_uw=10.502, leak_na=0.15974
-     - lsb_size, met on the schematic: -0.06034317 % (at least -3, at most 3) at ss_1v62_m40c_passives_low
+     - vref_bench=1, vdd_bench=1.62, vd_a0=3.042e-13, vd_a1=0.12482, vd_b0=4.2169e-07, vd_b1=0.37352, cm_ref=0.89782, cm_now=0.89782..0.89782, iref_conv=-6.3823e-06, idda_conv=-2.5435e-06, iref_idle=-4.2382e-11, idda_idle=-1.0232e-10, lsb_err_pct=-0.14024, settle_128_ns=6.0816, settle_all_ns=6.0464, settle_ns=6.0816, cm_shift_mv=-0.003, power_uw=10.503, leak_na=0.1447
+     - lsb_size, met on the schematic: -0.14024 % (at least -3, at most 3) at ss_1v62_m40c_passives_low
    * - ``ff_1v98_85c_passives_high``
-     - vref_bench=1, vdd_bench=1.98, vd_a0=6.1332e-06, vd_a1=0.12528, vd_b0=1.5301e-07, vd_b1=0.37485, cm_ref=0.89792, cm_now=0.89792..0.89792, iref_conv=-1.0071e-05, idda_conv=-4.5991e-06, iref_idle=-6.2719e-10, idda_idle=-2.8543e-07, lsb_err_pct=0.22095, settle_128_ns=1.2313, settle_all_ns=1.3894, settle_ns=1.3894, cm_shift_mv=-0.0008, power_uw=19.177, leak_na=286.05
-     - lsb_size, met on the schematic: 0.2209513 % (at least -3, at most 3) at ff_1v98_85c_passives_high
+     - vref_bench=1, vdd_bench=1.98, vd_a0=4.9984e-13, vd_a1=0.12539, vd_b0=1.3752e-07, vd_b1=0.37521, cm_ref=0.89792, cm_now=0.89792..0.89792, iref_conv=-1.0071e-05, idda_conv=-4.5953e-06, iref_idle=-6.2615e-10, idda_idle=-2.8167e-07, lsb_err_pct=0.31699, settle_128_ns=1.2312, settle_all_ns=1.3894, settle_ns=1.3894, cm_shift_mv=-0.0017, power_uw=19.17, leak_na=282.3
+     - lsb_size, met on the schematic: 0.3169922 % (at least -3, at most 3) at ff_1v98_85c_passives_high
 
 5. Reference and clock generator, whole core in power-down
 ==========================================================
@@ -203,17 +203,17 @@ The table lists what ``powerdown`` printed at each crossing.
      - Figures
      - Rows
    * - ``ff_1v62_85c``
-     - ivdda=-2.663e-07, ivref=-6.3878e-10, vdda_na=266.3, vref_na=0.63878, analog_na=266.94
-     - powerdown_current, met on the schematic: 266.9366 nA (at most 1000) at ff_1v62_85c
+     - ivdda=-2.6358e-07, ivref=-6.3878e-10, vdda_na=263.58, vref_na=0.63878, analog_na=264.22
+     - powerdown_current, met on the schematic: 264.2155 nA (at most 1000) at ff_1v62_85c
    * - ``ff_1v98_m40c``
-     - ivdda=-2.7537e-09, ivref=-9.0772e-11, vdda_na=2.7537, vref_na=0.090772, analog_na=2.8445
-     - powerdown_current, met on the schematic: 2.844463 nA (at most 1000) at ff_1v98_m40c
+     - ivdda=-2.7323e-09, ivref=-9.0787e-11, vdda_na=2.7323, vref_na=0.090787, analog_na=2.8231
+     - powerdown_current, met on the schematic: 2.823077 nA (at most 1000) at ff_1v98_m40c
    * - ``ss_1v98_85c``
-     - ivdda=-1.6353e-08, ivref=-2.9884e-10, vdda_na=16.353, vref_na=0.29884, analog_na=16.652
-     - powerdown_current, met on the schematic: 16.65162 nA (at most 1000) at ss_1v98_85c
+     - ivdda=-1.6262e-08, ivref=-2.9884e-10, vdda_na=16.262, vref_na=0.29884, analog_na=16.561
+     - powerdown_current, met on the schematic: 16.56088 nA (at most 1000) at ss_1v98_85c
    * - ``ss_1v62_m40c_passives_low``
-     - ivdda=-1.554e-09, ivref=-4.2967e-11, vdda_na=1.554, vref_na=0.042967, analog_na=1.5969
-     - powerdown_current, met on the schematic: 1.596919 nA (at most 1000) at ss_1v62_m40c_passives_low
+     - ivdda=-1.5394e-09, ivref=-4.2976e-11, vdda_na=1.5394, vref_na=0.042976, analog_na=1.5824
+     - powerdown_current, met on the schematic: 1.582418 nA (at most 1000) at ss_1v62_m40c_passives_low
    * - ``ff_1v98_85c_passives_high``
-     - ivdda=-5.0653e-07, ivref=-6.7116e-10, vdda_na=506.53, vref_na=0.67116, analog_na=507.2
-     - powerdown_current, met on the schematic: 507.2036 nA (at most 1000) at ff_1v98_85c_passives_high
+     - ivdda=-5.0402e-07, ivref=-6.7097e-10, vdda_na=504.02, vref_na=0.67097, analog_na=504.69
+     - powerdown_current, met on the schematic: 504.6945 nA (at most 1000) at ff_1v98_85c_passives_high
