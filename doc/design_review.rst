@@ -257,8 +257,10 @@ this project.
        offsets of -4.7 and +4.7 LSB and folds the codes by 9.4 LSB at
        mid-scale.
      - serious
-     - Join of at most 700 ohm at ss, 1.62 V, -40 C, a bootstrapped NMOS on
-       regular devices (design notes 4.12 to 4.14).
+     - Join of at most 700 ohm at ss, 1.62 V, -40 C, on low-threshold
+       devices (design note 2.6). A bootstrapped NMOS on regular devices met
+       the join and stress rows but failed ``conversion`` at ss and ff
+       (design notes 4.12 to 4.16), so the regular join stays pending.
      - ``sampler_sfdr`` prints the join resistance (row ``join_resistance``
        at every corner); ``cal_input`` bench, row ``calibration_with_input``
        at every corner
