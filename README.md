@@ -148,12 +148,15 @@ thresholds, and the fit error of its eight codes (CI run of section 3.1).
 
 ### 3.1 All three corners
 
-`.ci/run` on a clean clone of commit d2fcfb8 took 1840 s of wall time on 8
-cores (`make test`: build, pytest and `signoff run signoff/sugtar.toml` at the
-three corners, with 30 mismatch samples at each corner for the threshold and
-decision rows, 30 at tt for `dac_dnl` and 3 at tt for `conversion_mismatch`).
-`make crossings` ran two jobs beside it for its first 20 minutes. The run ended
-in SIGNOFF OPEN, with only pending rows failing. The table lists the worst
+`.ci/run` on a clean clone of commit d2fcfb8 with an empty HOME took 1840 s
+of wall time on 8 cores (`make test`: build, pytest and `signoff run
+signoff/sugtar.toml` at the three corners, with 30 mismatch samples at each
+corner for the threshold and decision rows, 30 at tt for `dac_dnl` and 3 at tt
+for `conversion_mismatch`), with `make crossings` running two jobs beside it
+for its first 20 minutes. It ended in SIGNOFF OPEN, with only pending rows
+failing. The same run on a clean clone of commit 5b7a097, which changed only
+documents and a pending reason, took 1476 s with nothing beside it and ended
+in SIGNOFF OPEN. The table lists the worst
 figure of each row over its corners and samples, from that run (schematics).
 
 | Row | Worst figure | Corner | Range over the runs | Verdict |
