@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from sugtar.measure.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,11 +25,9 @@ ALLOWED = {
 def kit_models(path):
     """Kit models named by the instance lines of a SPICE file."""
     models = []
-    for line in Path(path).read_text().splitlines():
-        text = line.split("$")[0]
-        if not text.strip() or text.lstrip().startswith(("*", "+", ".")):
-            continue
-        models += [word for word in text.split() if word.startswith("sky130_")]
+    for line in logical_lines(path):
+        if not line.lstrip().startswith("."):
+            models += [word for word in line.split() if word.startswith("sky130_")]
     return models
 
 
@@ -57,7 +57,8 @@ def test_analog_blocks_use_the_specified_devices(path):
 
 
 def test_a_low_threshold_device_is_found():
-    assert foreign_models(CASES / "devices_lvt.sp") == ["sky130_fd_pr__nfet_01v8_lvt"]
+    assert foreign_models(CASES / "devices_lvt.sp") == ["sky130_fd_pr__nfet_01v8_lvt",
+                                                        "sky130_fd_pr__pfet_01v8_lvt"]
 
 
 def test_a_netlist_without_devices_fails():

@@ -17,33 +17,18 @@ import numpy as np
 
 from . import MeasureError
 from .bench import main
+from .netlist import logical_lines
 from .waves import read_table
 
 SAMPLER = Path(__file__).resolve().parents[2] / "analog" / "sampler.sp"
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 
-def _logical_lines(path):
-    """Lines of a SPICE file with + continuations joined and comments dropped."""
-    if not Path(path).is_file():
-        raise MeasureError(f"{path}: no such file")
-    joined = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+") and joined:
-            joined[-1] += " " + text[1:]
-        else:
-            joined.append(text)
-    return joined
-
-
 def sampler_devices(path=None):
     """Ports of the sampler and its MOS as {name: (drain, gate, source, bulk)}."""
     path = path or SAMPLER
     ports, devices, inside = None, {}, False
-    for line in _logical_lines(path):
+    for line in logical_lines(path):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == "sampler":
             ports, inside = words[2:], True
@@ -58,7 +43,7 @@ def sampler_devices(path=None):
 
 def instance_nets(run_deck, instance, ports):
     """{port: bench net} from the instance line of the bench deck."""
-    for line in _logical_lines(run_deck):
+    for line in logical_lines(run_deck):
         words = line.split()
         if words[0].lower() == instance.lower():
             nets = words[1:1 + len(ports)]
