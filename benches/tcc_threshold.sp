@@ -137,7 +137,9 @@ foreach code 0 4 7
       alter vinp dc = level
       let level = common - middle/2
       alter vinn dc = level
-      tran 20p 32n
+      * A 100 ps step ceiling, not the 20 ps default, took a third of the time
+      * and gave the same thresholds at tt and at ss on two mismatch samples.
+      tran 20p 32n 0 100p
       let decided = -1
       meas tran decided find v(cmp) at=31.5n
       if decided < -0.5
