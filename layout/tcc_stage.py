@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tcc_stage.py : layout of the TCC integrating stage
+# ==============================================================================
+"""Draw the tcc_stage cell.
+
+$PYTHON_EXE layout/tcc_stage.py build/gds/tcc_stage.gds
+
+Every device sits in a row of diffusion strips. Each terminal rises on its own
+li strap into the channel above its row, where every net of the row has one
+met1 track; met2 lanes beside the rows join the tracks of a net.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from sky130 import (Canvas, DIFF_LICON_ENC, IMPLANT_DIFF_ENC, LICON, LI_LICON_ENC,
+                    NPC_LICON_ENC, NWELL_PDIFF_ENC, POLY_ENDCAP, POLY_LICON_DIFF_SPACE,
+                    POLY_LICON_ENC, CAPM_M3_ENC, CAPM_VIA3_ENC, BOTTOM_PLATE_SPACE)
+
+CELL = "tcc_stage"
+
+# ---- Drawing pitches, um --------------------------------------------------------
+
+TRACK_W     = 0.32     # met1 track, takes a via with 0.085 all round
+TRACK_PITCH = 0.46
+LANE_W      = 0.32     # met2 lane
+LANE_PITCH  = 0.46
+STRAP_W     = 0.17     # li strap, one licon or mcon wide
+PAD_HALF    = 0.165    # half of a 0.33 um poly or li pad over one licon
+STRIP_SPACE = 0.27     # diffusion to diffusion
+TAP_SPACE   = 0.5      # device diffusion to tap, implants meet half way
+ROW_GAP     = 0.3      # last track to the next row's diffusion
+CHANNEL_GAP = 0.2      # highest pad to the first track
+
+UNIT_W, UNIT_L = 1.0, 1.68
+NODE_CAP = 8.2
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+# ---- Strips ------------------------------------------------------------------------
+
+def strip(kind, w, l, nets):
+    """A diffusion strip: nets alternate column, gate, column, ... (odd count)."""
+    assert len(nets) % 2 == 1
+    return {"kind": kind, "w": w, "l": l, "nets": nets}
+
+
+def tap(kind, net, w=0.5):
+    return {"kind": kind, "w": w, "l": 0, "nets": [net], "tap": True}
+
+
+def unit(gate, drain):
+    return strip("n", UNIT_W, UNIT_L, ["tail", gate, drain])
+
+
+def dummy():
+    return strip("n", UNIT_W, UNIT_L, ["VSSA", "VSSA", "VSSA"])
+
+
+def strip_width(item):
+    if item.get("tap"):
+        return 2 * DIFF_LICON_ENC + LICON
+    gap = sd_gap(item["l"])
+    gates = len(item["nets"]) // 2
+    columns = gates + 1
+    return snap(2 * DIFF_LICON_ENC + columns * LICON + gates * (item["l"] + 2 * gap))
+
+
+def sd_gap(l):
+    """Gate edge to column licon: keeps the column li 0.17 um off the gate pad li."""
+    return snap(max(0.055, PAD_HALF - l / 2 + 0.17))
+
+
+class Layout:
+    def __init__(self):
+        self.canvas = Canvas(CELL)
+        self.terminals = []          # (row, net, x, y_from)
+        self.rows = []
+        self.gates = []              # (net, drain, x, y) of every unit finger gate
+        self.nwells = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.canvas.box(layer, snap(x1), snap(y1), snap(x2), snap(y2))
+
+    # ---- one strip at (x, y0) ------------------------------------------------
+    def draw_strip(self, row, item, x, y0):
+        w = item["w"]
+        width = strip_width(item)
+        diff = "tap" if item.get("tap") else "diff"
+        self.box(diff, x, y0, x + width, y0 + w)
+        top = y0 + w
+        if item.get("tap"):
+            lx = x + DIFF_LICON_ENC
+            self.canvas.cuts("licon", lx, y0 + DIFF_LICON_ENC, lx + LICON, y0 + w - DIFF_LICON_ENC)
+            self.terminals.append((row, item["nets"][0], lx + LICON / 2, y0 - 0.02))
+            return width, top
+        l = item["l"]
+        gap = sd_gap(l)
+        cx = x + DIFF_LICON_ENC
+        for index, net in enumerate(item["nets"]):
+            if index % 2 == 0:
+                self.canvas.cuts("licon", snap(cx), y0 + DIFF_LICON_ENC, snap(cx + LICON),
+                                 snap(y0 + w - DIFF_LICON_ENC))
+                self.terminals.append((row, net, snap(cx + LICON / 2), snap(y0 - 0.02)))
+                cx += LICON + gap
+            else:
+                g1, g2 = cx, cx + l
+                centre = snap(cx + l / 2)
+                half = max(l / 2, PAD_HALF)
+                licon_y = y0 + w + POLY_LICON_DIFF_SPACE
+                pad_top = licon_y + LICON + POLY_LICON_ENC
+                self.box("poly", g1, y0 - POLY_ENDCAP, g2, pad_top)
+                self.box("poly", centre - half, licon_y - POLY_LICON_ENC, centre + half, pad_top)
+                self.box("licon", centre - LICON / 2, licon_y, centre + LICON / 2, licon_y + LICON)
+                self.box("npc", centre - LICON / 2 - NPC_LICON_ENC, licon_y - NPC_LICON_ENC,
+                         centre + LICON / 2 + NPC_LICON_ENC, licon_y + LICON + NPC_LICON_ENC)
+                self.box("li", centre - PAD_HALF, licon_y - LI_LICON_ENC,
+                         centre + PAD_HALF, licon_y + LICON + LI_LICON_ENC)
+                self.terminals.append((row, net, centre, snap(licon_y - LI_LICON_ENC)))
+                top = max(top, pad_top)
+                if item["l"] == UNIT_L and net != "VSSA":
+                    self.gates.append((net, item["nets"][index + 1], centre, y0 + w / 2))
+                cx += l + gap
+        return width, snap(top)
+
+    # ---- one row ---------------------------------------------------------------
+    def draw_row(self, name, kind, items, x0, y0, order, fixed=False, well=None):
+        row = len(self.rows)
+        x = x0
+        top = y0
+        device_x = []
+        tap_x = []
+        pitch_x = []
+        previous_tap = None
+        for item in items:
+            is_tap = bool(item.get("tap"))
+            if previous_tap is not None:
+                x += TAP_SPACE if is_tap != previous_tap else STRIP_SPACE
+            width, item_top = self.draw_strip(row, item, x, y0)
+            (tap_x if is_tap else device_x).append((x, x + width, item["w"]))
+            pitch_x.append(x)
+            top = max(top, item_top)
+            x += width
+            previous_tap = is_tap
+
+        # implants, split half way between device and tap diffusion
+        device_implant = "nsdm" if kind == "n" else "psdm"
+        tap_implant = "psdm" if kind == "n" else "nsdm"
+        max_w = max(w for _, _, w in device_x + tap_x)
+        y1, y2 = y0 - IMPLANT_DIFF_ENC, y0 + max_w + IMPLANT_DIFF_ENC
+        half = TAP_SPACE / 2
+        dx1 = device_x[0][0] - IMPLANT_DIFF_ENC
+        dx2 = device_x[-1][1] + IMPLANT_DIFF_ENC
+        for tx1, tx2, _ in tap_x:
+            if tx2 <= device_x[0][0]:
+                dx1 = tx2 + half
+                self.box(tap_implant, tx1 - IMPLANT_DIFF_ENC, y1, tx2 + half, y2)
+            else:
+                dx2 = tx1 - half
+                self.box(tap_implant, tx1 - half, y1, tx2 + IMPLANT_DIFF_ENC, y2)
+        self.box(device_implant, dx1, y1, dx2, y2)
+        if kind == "p":
+            self.nwells.append((x0 - NWELL_PDIFF_ENC - 0.2, y0 - NWELL_PDIFF_ENC - 0.2,
+                                x + NWELL_PDIFF_ENC + 0.2, y0 + max_w + NWELL_PDIFF_ENC + 0.2))
+
+        # channel
+        nets = {net for r, net, _, _ in self.terminals if r == row}
+        slots = [net for net in order if fixed or net in nets]
+        missing = nets - set(order)
+        assert not missing, f"row {name}: no track order for {missing}"
+        base = snap(top + CHANNEL_GAP)
+        tracks = {net: snap(base + k * TRACK_PITCH) for k, net in enumerate(slots)}
+        channel_top = base + len(slots) * TRACK_PITCH - (TRACK_PITCH - TRACK_W)
+        self.rows.append({"name": name, "y0": y0, "tracks": tracks, "x": pitch_x,
+                          "top": snap(channel_top)})
+        return snap(channel_top + ROW_GAP)
+
+    # ---- straps, tracks, lanes --------------------------------------------------
+    def wire(self, lanes, pins):
+        spans = {}
+        for row, net, x, y_from in self.terminals:
+            track = self.rows[row]["tracks"][net]
+            mid = snap(track + TRACK_W / 2)
+            self.box("li", x - STRAP_W / 2, y_from, x + STRAP_W / 2, mid + 0.085)
+            self.box("mcon", x - 0.085, mid - 0.085, x + 0.085, mid + 0.085)
+            low, high = spans.get((row, net), (x, x))
+            spans[(row, net)] = (min(low, x), max(high, x))
+        lane_tracks = {}
+        for (row, net), (low, high) in spans.items():
+            track = self.rows[row]["tracks"][net]
+            xs = [lx for lane_net, lx in lanes if lane_net == net]
+            x1 = min([low - 0.145] + [lx - 0.16 for lx in xs])
+            x2 = max([high + 0.145] + [lx + 0.16 for lx in xs])
+            self.box("met1", x1, track, x2, track + TRACK_W)
+            mid = snap(track + TRACK_W / 2)
+            for lx in xs:
+                self.box("via", lx - 0.075, mid - 0.075, lx + 0.075, mid + 0.075)
+                lane_tracks.setdefault((net, lx), []).append(mid)
+        self.lane_spans = {}
+        for (net, lx), mids in lane_tracks.items():
+            y1, y2 = min(mids) - 0.16, max(mids) + 0.16
+            if (net, lx) in pins:
+                y1, y2 = min(y1, pins[(net, lx)][0]), max(y2, pins[(net, lx)][1])
+            self.box("met2", lx - LANE_W / 2, y1, lx + LANE_W / 2, y2)
+            self.lane_spans[(net, lx)] = (snap(y1), snap(y2))
+
+
+# ---- Unit finger array ---------------------------------------------------------------
+
+# Slots on a 15 x 5 grid, columns -7..7 and rows -2..2. The four 5-finger groups
+# cannot be point-symmetric, so they take one corner each of five orbits
+# {(+-a, +-b)}: group 1h holds a zero-mean choice and the others are its
+# mirror images in x, in y and through the centre. The centre slot and the two
+# ends of row 0 are dummies.
+ODD_ORBIT = [(-1, 1), (2, -1), (-3, -1), (4, -1), (-2, 2)]
+ODD_GROUPS = {
+    ("VRH", "drain1h"): ODD_ORBIT,
+    ("VRL", "drain1l"): [(-x, y) for x, y in ODD_ORBIT],
+    ("VRH", "drain0h"): [(x, -y) for x, y in ODD_ORBIT],
+    ("VRL", "drain0l"): [(-x, -y) for x, y in ODD_ORBIT],
+}
+INPUT_X = ("TOPP", "X")
+INPUT_Y = ("TOPN", "Y")
+BRANCH_H = ("VRH", "drain2h")
+BRANCH_L = ("VRL", "drain2l")
+
+
+def array_map():
+    slots = {}
+
+    def put(group, points):
+        for point in points:
+            assert point not in slots, f"slot {point} taken twice"
+            slots[point] = group
+
+    def pair(group, x, y):
+        put(group, [(x, y), (-x, -y)])
+
+    for group, points in ODD_GROUPS.items():
+        put(group, points)
+    for x, group in ((1, INPUT_X), (2, INPUT_Y), (3, INPUT_Y), (4, INPUT_X),
+                     (5, BRANCH_H), (6, BRANCH_L)):
+        pair(group, x, 0)
+    pair(BRANCH_H, 0, 1)
+    pair(BRANCH_L, 0, 2)
+    # each orbit splits into two point-symmetric pairs, mirror images in x
+    for k, (a, b) in enumerate(((1, 2), (3, 2), (4, 2), (5, 1), (6, 1), (5, 2))):
+        first, second = (INPUT_X, INPUT_Y) if k % 2 == 0 else (INPUT_Y, INPUT_X)
+        pair(first, a, b)
+        pair(second, -a, b)
+    for k, (a, b) in enumerate(((7, 1), (6, 2), (7, 2))):
+        first, second = (BRANCH_H, BRANCH_L) if k % 2 == 0 else (BRANCH_L, BRANCH_H)
+        pair(first, a, b)
+        pair(second, -a, b)
+    return slots
+
+
+ARRAY_ORDER = ["drain2h", "drain1h", "drain0h", "X", "VRH", "TOPP", "tail", "VSSA",
+               "TOPN", "VRL", "Y", "drain0l", "drain1l", "drain2l"]
+
+ORDER = ["THR2", "THR1", "THR0", "thr2b", "thr1b", "thr0b", "drain2h", "drain1h",
+         "drain0h", "VDDA", "X", "CKC", "VSSA", "Y", "cross", "drain0l", "drain1l",
+         "drain2l", "thr0t", "thr1t", "thr2t", "runb", "RUN", "tail", "limit", "stop"]
+
+RIGHT_LANES = ["tail", "drain2h", "drain1h", "drain0h", "X", "VSSA", "Y", "drain0l",
+               "drain1l", "drain2l", "thr2b", "thr2t", "thr1b", "thr1t", "thr0b", "thr0t",
+               "runb", "CKC", "VDDA", "THR2", "THR1", "THR0", "RUN", "VSSA"]
+LEFT_LANES = ["TOPP", "TOPN", "VRH", "VRL"]
+
+
+def periphery():
+    switches = []
+    for bit, w in ((2, 3.0), (1, 1.5), (0, 1.5)):
+        b, t = f"thr{bit}b", f"thr{bit}t"
+        switches.append(strip("n", w, 0.15, ["X", b, f"drain{bit}h", t, "Y", b,
+                                             f"drain{bit}l", t, "X"]))
+    inverters_n = [strip("n", 0.42, 0.15, [f"thr{bit}b", f"THR{bit}", "VSSA", f"thr{bit}b",
+                                           f"thr{bit}t"]) for bit in (2, 1, 0)]
+    inverters_p = [strip("p", 0.84, 0.15, [f"thr{bit}b", f"THR{bit}", "VDDA", f"thr{bit}b",
+                                           f"thr{bit}t"]) for bit in (2, 1, 0)]
+    tail_row = [tap("n", "VSSA"),
+                strip("n", 1.0, 0.15, ["tail", "CKC", "limit", "CKC", "tail", "CKC", "limit",
+                                       "CKC", "tail"]),
+                strip("n", 1.5, 1.5, ["limit", "VDDA", "stop", "VDDA", "limit", "VDDA", "stop",
+                                      "VDDA", "limit"]),
+                strip("n", 1.0, 0.3, ["stop", "RUN", "VSSA", "RUN", "stop", "RUN", "VSSA",
+                                      "RUN", "stop"]),
+                tap("n", "VSSA")]
+    n_row = ([tap("n", "VSSA")] + switches + inverters_n
+             + [strip("n", 0.42, 0.15, ["runb", "RUN", "VSSA"]), tap("n", "VSSA")])
+    p_row = ([tap("p", "VDDA"),
+              strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
+              strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
+              strip("p", 1.3, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
+              strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"])]
+             + inverters_p + [strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"]), tap("p", "VDDA")])
+    return tail_row, n_row, p_row
+
+
+# ---- Centroids ----------------------------------------------------------------------
+
+def check_centroids(gates, centre):
+    groups = {}
+    for net, drain, x, y in gates:
+        groups.setdefault(drain, []).append((x, y))
+    expected = {"X": 16, "Y": 16, "drain2h": 10, "drain2l": 10, "drain1h": 5,
+                "drain1l": 5, "drain0h": 5, "drain0l": 5}
+    for drain, count in expected.items():
+        points = groups.get(drain, [])
+        assert len(points) == count, f"{drain}: {len(points)} fingers, not {count}"
+        mx = sum(x for x, _ in points) / count
+        my = sum(y for _, y in points) / count
+        assert abs(mx - centre[0]) < 1e-6 and abs(my - centre[1]) < 1e-6, \
+            f"{drain}: centroid ({mx:.4f}, {my:.4f}) off the centre {centre}"
+    return groups
+
+
+# ---- Build -------------------------------------------------------------------------------
+
+def build(path):
+    lay = Layout()
+    c = lay.canvas
+    slots = array_map()
+    assert len(slots) == 72
+
+    # array rows: dummy row, five unit rows, dummy row
+    x0 = 0.0
+    y = 0.0
+    unit_rows = []
+    edge = [tap("n", "VSSA")] + [dummy() for _ in range(17)] + [tap("n", "VSSA")]
+    y = lay.draw_row("dummy_bottom", "n", edge, x0, y, ["VSSA"])
+    for j in range(-2, 3):
+        items = [tap("n", "VSSA"), dummy()]
+        for i in range(-7, 8):
+            group = slots.get((i, j))
+            items.append(unit(*group) if group else dummy())
+        items += [dummy(), tap("n", "VSSA")]
+        unit_rows.append(len(lay.rows))
+        y = lay.draw_row(f"array{j:+d}", "n", items, x0, y, ARRAY_ORDER, fixed=True)
+    y = lay.draw_row("dummy_top", "n", edge, x0, y, ["VSSA"])
+
+    # equal row pitch in the array, so the index centroid is the drawn one
+    bases = [lay.rows[r]["y0"] for r in unit_rows]
+    steps = {snap(b - a) for a, b in zip(bases, bases[1:])}
+    assert len(steps) == 1, f"unequal array row pitch {steps}"
+    centre_row = lay.rows[unit_rows[2]]
+    centre = (snap(centre_row["x"][9] + strip_width(dummy()) / 2),
+              snap(centre_row["y0"] + UNIT_W / 2))
+    groups = check_centroids(lay.gates, centre)
+
+    tail_row, n_row, p_row = periphery()
+    y = lay.draw_row("tail", "n", tail_row, x0, y + 0.5, ORDER)
+    y = lay.draw_row("select", "n", n_row, x0, y + 0.5, ORDER)
+    p_base = y + 1.0
+    y = lay.draw_row("load", "p", p_row, x0, p_base, ORDER)
+    for x1, y1, x2, y2 in lay.nwells:
+        lay.box("nwell", x1, y1, x2, y2)
+
+    # lanes
+    right = max(lay.rows[0]["x"][-1], max(r["x"][-1] for r in lay.rows)) + 2.0
+    lanes = []
+    for k, net in enumerate(RIGHT_LANES):
+        lanes.append((net, snap(right + k * LANE_PITCH)))
+    for k, net in enumerate(LEFT_LANES):
+        lanes.append((net, snap(x0 - 1.0 - (len(LEFT_LANES) - 1 - k) * LANE_PITCH)))
+    lane_x = {}
+    for net, lx in lanes:
+        lane_x.setdefault(net, []).append(lx)
+
+    # node capacitors right of the lanes, XCX above XCY
+    cap_lane = lane_x["VSSA"][-1]
+    stack_mid = snap((lay.rows[unit_rows[0]]["y0"] + lay.rows[-1]["top"]) / 2)
+    cap_x = snap(cap_lane + 0.16 + 1.0)
+    plates = {}
+    for net, sign in (("X", 1), ("Y", -1)):
+        capm_y1 = snap(stack_mid + BOTTOM_PLATE_SPACE / 2 + CAPM_M3_ENC) if sign > 0 else \
+            snap(stack_mid - BOTTOM_PLATE_SPACE / 2 - CAPM_M3_ENC - NODE_CAP)
+        capm = (cap_x, capm_y1, snap(cap_x + NODE_CAP), snap(capm_y1 + NODE_CAP))
+        plates[net] = capm
+        lay.box("capm", *capm)
+        lay.box("met3", cap_lane - 0.3, capm[1] - CAPM_M3_ENC, capm[2] + CAPM_M3_ENC,
+                capm[3] + CAPM_M3_ENC)
+        c.cuts("via3", capm[0] + CAPM_VIA3_ENC, capm[1] + CAPM_VIA3_ENC,
+               capm[2] - CAPM_VIA3_ENC, capm[3] - CAPM_VIA3_ENC)
+        lay.box("met4", capm[0] + 0.075, capm[1] + 0.075, capm[2] - 0.075, capm[3] - 0.075)
+        # bottom plate onto the VSSA lane
+        c.cuts("via2", cap_lane - 0.1, capm[1] + 0.3, cap_lane + 0.1, capm[3] - 0.3)
+    pins = {("VSSA", cap_lane): (plates["Y"][1], plates["X"][3])}
+
+    # X and Y reach their top plates on met4 at the height of each plate's centre
+    stubs = {}
+    for net in ("X", "Y"):
+        capm = plates[net]
+        lx = lane_x[net][0]
+        sy = snap((capm[1] + capm[3]) / 2)
+        stubs[net] = sy
+        lay.box("via2", lx - 0.1, sy - 0.1, lx + 0.1, sy + 0.1)
+        lay.box("met3", lx - 0.25, sy - 0.25, lx + 0.25, sy + 0.25)
+        lay.box("via3", lx - 0.1, sy - 0.1, lx + 0.1, sy + 0.1)
+        lay.box("met4", lx - 0.25, sy - 0.25, capm[0] + 1.0, sy + 0.25)
+        pins[(net, lx)] = (sy - 0.25, sy + 0.25)
+
+    # RUN leaves on met3 at the right edge above XCX
+    run_x = lane_x["RUN"][0]
+    run_y = snap(plates["X"][3] + CAPM_M3_ENC + BOTTOM_PLATE_SPACE + 0.5)
+    edge_x = snap(plates["X"][2] + CAPM_M3_ENC)
+    lay.box("via2", run_x - 0.1, run_y - 0.1, run_x + 0.1, run_y + 0.1)
+    lay.box("met3", run_x - 0.25, run_y - 0.25, edge_x, run_y + 0.25)
+    pins[("RUN", run_x)] = (run_y - 0.25, run_y + 0.25)
+
+    lay.wire(lanes, pins)
+
+    # port labels
+    for net in ("TOPP", "TOPN", "VRH", "VRL", "THR2", "THR1", "THR0", "CKC", "VDDA", "VSSA"):
+        lx = lane_x[net][0]
+        y1, y2 = lay.lane_spans[(net, lx)]
+        c.label("met2", net, lx, snap((y1 + y2) / 2))
+    for net in ("X", "Y"):
+        capm = plates[net]
+        c.label("met4", net, snap(capm[2] - 1.0), snap((capm[1] + capm[3]) / 2))
+    c.label("met3", "RUN", snap(edge_x - 0.3), run_y)
+
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    c.write(path)
+    return groups
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tcc_stage.gds"
+    build(out)
+    print(f"wrote {out}")
