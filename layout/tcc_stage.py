@@ -113,7 +113,8 @@ class Layout:
                 g1, g2 = cx, cx + l
                 centre = snap(cx + l / 2)
                 half = max(l / 2, PAD_HALF)
-                licon_y = y0 + w + POLY_LICON_DIFF_SPACE
+                # Magic asks 0.235 um from a poly contact to p+ diffusion
+                licon_y = y0 + w + (POLY_LICON_DIFF_SPACE if item["kind"] == "n" else 0.235)
                 pad_top = licon_y + LICON + POLY_LICON_ENC
                 self.box("poly", g1, y0 - POLY_ENDCAP, g2, pad_top)
                 self.box("poly", centre - half, licon_y - POLY_LICON_ENC, centre + half, pad_top)
@@ -150,21 +151,14 @@ class Layout:
             previous_tap = is_tap
 
         # implants, split half way between device and tap diffusion
-        device_implant = "nsdm" if kind == "n" else "psdm"
-        tap_implant = "psdm" if kind == "n" else "nsdm"
         max_w = max(w for _, _, w in device_x + tap_x)
         y1, y2 = y0 - IMPLANT_DIFF_ENC, y0 + max_w + IMPLANT_DIFF_ENC
-        half = TAP_SPACE / 2
-        dx1 = device_x[0][0] - IMPLANT_DIFF_ENC
-        dx2 = device_x[-1][1] + IMPLANT_DIFF_ENC
-        for tx1, tx2, _ in tap_x:
-            if tx2 <= device_x[0][0]:
-                dx1 = tx2 + half
-                self.box(tap_implant, tx1 - IMPLANT_DIFF_ENC, y1, tx2 + half, y2)
-            else:
-                dx2 = tx1 - half
-                self.box(tap_implant, tx1 - half, y1, tx2 + IMPLANT_DIFF_ENC, y2)
-        self.box(device_implant, dx1, y1, dx2, y2)
+        spans = sorted([(a, b, False) for a, b, _ in device_x] + [(a, b, True) for a, b, _ in tap_x])
+        for k, (a, b, is_tap) in enumerate(spans):
+            left = (a + spans[k - 1][1]) / 2 if k else a - IMPLANT_DIFF_ENC
+            right = (b + spans[k + 1][0]) / 2 if k + 1 < len(spans) else b + IMPLANT_DIFF_ENC
+            implant = "psdm" if (kind == "n") == is_tap else "nsdm"
+            self.box(implant, left, y1, right, y2)
         if kind == "p":
             self.nwells.append((x0 - NWELL_PDIFF_ENC - 0.2, y0 - NWELL_PDIFF_ENC - 0.2,
                                 x + NWELL_PDIFF_ENC + 0.2, y0 + max_w + NWELL_PDIFF_ENC + 0.2))
@@ -178,7 +172,7 @@ class Layout:
         tracks = {net: snap(base + k * TRACK_PITCH) for k, net in enumerate(slots)}
         channel_top = base + len(slots) * TRACK_PITCH - (TRACK_PITCH - TRACK_W)
         self.rows.append({"name": name, "y0": y0, "tracks": tracks, "x": pitch_x,
-                          "top": snap(channel_top)})
+                          "x1": x0, "x2": x, "top": snap(channel_top)})
         return snap(channel_top + ROW_GAP)
 
     # ---- straps, tracks, lanes --------------------------------------------------
@@ -333,14 +327,24 @@ def build(path):
     x0 = 0.0
     y = 0.0
     unit_rows = []
-    edge = [tap("n", "VSSA")] + [dummy() for _ in range(17)] + [tap("n", "VSSA")]
-    y = lay.draw_row("dummy_bottom", "n", edge, x0, y, ["VSSA"])
-    for j in range(-2, 3):
+    # Taps between columns 4 and 5 on either side keep every diffusion within
+    # 15 um of a tap (LU.2); the odd groups use columns -4..4 only, so their
+    # zero-mean placement survives the wider step.
+    def array_items(fill):
         items = [tap("n", "VSSA"), dummy()]
         for i in range(-7, 8):
+            if i in (-4, 5):
+                items.append(tap("n", "VSSA"))
+            items.append(fill(i))
+        return items + [dummy(), tap("n", "VSSA")]
+
+    edge = array_items(lambda i: dummy())
+    y = lay.draw_row("dummy_bottom", "n", edge, x0, y, ["VSSA"])
+    for j in range(-2, 3):
+        def fill(i, j=j):
             group = slots.get((i, j))
-            items.append(unit(*group) if group else dummy())
-        items += [dummy(), tap("n", "VSSA")]
+            return unit(*group) if group else dummy()
+        items = array_items(fill)
         unit_rows.append(len(lay.rows))
         y = lay.draw_row(f"array{j:+d}", "n", items, x0, y, ARRAY_ORDER, fixed=True)
     y = lay.draw_row("dummy_top", "n", edge, x0, y, ["VSSA"])
@@ -350,7 +354,7 @@ def build(path):
     steps = {snap(b - a) for a, b in zip(bases, bases[1:])}
     assert len(steps) == 1, f"unequal array row pitch {steps}"
     centre_row = lay.rows[unit_rows[2]]
-    centre = (snap(centre_row["x"][9] + strip_width(dummy()) / 2),
+    centre = (snap((centre_row["x1"] + centre_row["x2"]) / 2),
               snap(centre_row["y0"] + UNIT_W / 2))
     groups = check_centroids(lay.gates, centre)
 
