@@ -24,9 +24,11 @@ CELL = "tcc_stage"
 
 # ---- Drawing pitches, um --------------------------------------------------------
 
-TRACK_W     = 0.32     # met1 track, takes a via with 0.085 all round
+TRACK_W     = 0.32     # met1 track slot, the size of a via pad
 TRACK_PITCH = 0.46
-LANE_W      = 0.32     # met2 lane
+WIRE_W      = 0.14     # met1 track and met2 lane between pads, for low wiring capacitance
+MCON_PAD    = 0.29
+VIA_PAD     = 0.32
 LANE_PITCH  = 0.46
 STRAP_W     = 0.17     # li strap, one licon or mcon wide
 PAD_HALF    = 0.165    # half of a 0.33 um poly or li pad over one licon
@@ -51,8 +53,11 @@ def strip(kind, w, l, nets):
     return {"kind": kind, "w": w, "l": l, "nets": nets}
 
 
-def tap(kind, net, w=0.5):
-    return {"kind": kind, "w": w, "l": 0, "nets": [net], "tap": True}
+def tap(kind, net, w=0.5, width=None):
+    item = {"kind": kind, "w": w, "l": 0, "nets": [net], "tap": True}
+    if width:
+        item["width"] = width
+    return item
 
 
 def unit(gate, drain):
@@ -65,11 +70,25 @@ def dummy():
 
 def strip_width(item):
     if item.get("tap"):
-        return 2 * DIFF_LICON_ENC + LICON
+        return item.get("width", 2 * DIFF_LICON_ENC + LICON)
     gap = sd_gap(item["l"])
     gates = len(item["nets"]) // 2
     columns = gates + 1
     return snap(2 * DIFF_LICON_ENC + columns * LICON + gates * (item["l"] + 2 * gap))
+
+
+def item_space(item, previous):
+    if previous is None:
+        return 0.0
+    wide = item.get("width") or previous.get("width")
+    if bool(item.get("tap")) != bool(previous.get("tap")) and not wide:
+        return TAP_SPACE
+    return STRIP_SPACE
+
+
+def row_width(items):
+    return snap(sum(strip_width(item) + item_space(item, previous)
+                    for item, previous in zip(items, [None] + items[:-1])))
 
 
 def sd_gap(l):
@@ -84,6 +103,7 @@ class Layout:
         self.rows = []
         self.gates = []              # (net, drain, x, y) of every unit finger gate
         self.nwells = []
+        self.lane_pads = {}          # (net, x) -> [(y1, y2, half width)] of met2 pads
 
     def box(self, layer, x1, y1, x2, y2):
         self.canvas.box(layer, snap(x1), snap(y1), snap(x2), snap(y2))
@@ -96,7 +116,7 @@ class Layout:
         self.box(diff, x, y0, x + width, y0 + w)
         top = y0 + w
         if item.get("tap"):
-            lx = x + DIFF_LICON_ENC
+            lx = snap(x + (width - LICON) / 2)
             self.canvas.cuts("licon", lx, y0 + DIFF_LICON_ENC, lx + LICON, y0 + w - DIFF_LICON_ENC)
             self.terminals.append((row, item["nets"][0], lx + LICON / 2, y0 - 0.02))
             return width, top
@@ -131,24 +151,25 @@ class Layout:
         return width, snap(top)
 
     # ---- one row ---------------------------------------------------------------
-    def draw_row(self, name, kind, items, x0, y0, order, fixed=False, well=None):
+    def draw_row(self, name, kind, items, x0, y0, order, slots_min=0, right=None):
         row = len(self.rows)
+        if right is not None:
+            x0 = snap(right - row_width(items))
         x = x0
         top = y0
         device_x = []
         tap_x = []
         pitch_x = []
-        previous_tap = None
+        previous = None
         for item in items:
             is_tap = bool(item.get("tap"))
-            if previous_tap is not None:
-                x += TAP_SPACE if is_tap != previous_tap else STRIP_SPACE
+            x += item_space(item, previous)
             width, item_top = self.draw_strip(row, item, x, y0)
             (tap_x if is_tap else device_x).append((x, x + width, item["w"]))
             pitch_x.append(x)
             top = max(top, item_top)
             x += width
-            previous_tap = is_tap
+            previous = item
 
         # implants, split half way between device and tap diffusion
         max_w = max(w for _, _, w in device_x + tap_x)
@@ -165,11 +186,21 @@ class Layout:
 
         # channel
         nets = {net for r, net, _, _ in self.terminals if r == row}
-        slots = [net for net in order if fixed or net in nets]
+        slots = []
+        for net in order:
+            if net == SPACER:
+                if slots and slots[-1] != SPACER:
+                    slots.append(net)
+            elif net in nets:
+                slots.append(net)
+        while slots and slots[-1] == SPACER:
+            slots.pop()
+        slots += [SPACER] * max(0, slots_min - len(slots))
         missing = nets - set(order)
         assert not missing, f"row {name}: no track order for {missing}"
         base = snap(top + CHANNEL_GAP)
-        tracks = {net: snap(base + k * TRACK_PITCH) for k, net in enumerate(slots)}
+        tracks = {net: snap(base + k * TRACK_PITCH) for k, net in enumerate(slots)
+                  if net != SPACER}
         channel_top = base + len(slots) * TRACK_PITCH - (TRACK_PITCH - TRACK_W)
         self.rows.append({"name": name, "y0": y0, "tracks": tracks, "x": pitch_x,
                           "x1": x0, "x2": x, "top": snap(channel_top)})
@@ -183,6 +214,7 @@ class Layout:
             mid = snap(track + TRACK_W / 2)
             self.box("li", x - STRAP_W / 2, y_from, x + STRAP_W / 2, mid + 0.085)
             self.box("mcon", x - 0.085, mid - 0.085, x + 0.085, mid + 0.085)
+            self.box("met1", x - MCON_PAD / 2, mid - MCON_PAD / 2, x + MCON_PAD / 2, mid + MCON_PAD / 2)
             low, high = spans.get((row, net), (x, x))
             spans[(row, net)] = (min(low, x), max(high, x))
         lane_tracks = {}
@@ -191,34 +223,41 @@ class Layout:
             xs = [lx for lane_net, lx in lanes if lane_net == net]
             x1 = min([low - 0.145] + [lx - 0.16 for lx in xs])
             x2 = max([high + 0.145] + [lx + 0.16 for lx in xs])
-            self.box("met1", x1, track, x2, track + TRACK_W)
             mid = snap(track + TRACK_W / 2)
+            self.box("met1", x1, mid - WIRE_W / 2, x2, mid + WIRE_W / 2)
             for lx in xs:
                 self.box("via", lx - 0.075, mid - 0.075, lx + 0.075, mid + 0.075)
+                for metal in ("met1", "met2"):
+                    self.box(metal, lx - VIA_PAD / 2, mid - VIA_PAD / 2, lx + VIA_PAD / 2, mid + VIA_PAD / 2)
                 lane_tracks.setdefault((net, lx), []).append(mid)
+                self.lane_pads.setdefault((net, lx), []).append(
+                    (mid - VIA_PAD / 2, mid + VIA_PAD / 2, VIA_PAD / 2))
+        # pads closer than a spacing apart are joined at full width, leaving no notch
+        for (net, lx), pads in self.lane_pads.items():
+            pads.sort()
+            for (a1, a2, ha), (b1, b2, hb) in zip(pads, pads[1:]):
+                if a2 < b1 < a2 + 0.3:
+                    half = min(ha, hb)
+                    self.box("met2", lx - half, a2 - 0.05, lx + half, b1 + 0.05)
         self.lane_spans = {}
         for (net, lx), mids in lane_tracks.items():
             y1, y2 = min(mids) - 0.16, max(mids) + 0.16
             if (net, lx) in pins:
                 y1, y2 = min(y1, pins[(net, lx)][0]), max(y2, pins[(net, lx)][1])
-            self.box("met2", lx - LANE_W / 2, y1, lx + LANE_W / 2, y2)
+            self.box("met2", lx - WIRE_W / 2, y1, lx + WIRE_W / 2, y2)
             self.lane_spans[(net, lx)] = (snap(y1), snap(y2))
 
 
 # ---- Unit finger array ---------------------------------------------------------------
 
-# Slots on a 15 x 5 grid, columns -7..7 and rows -2..2. The four 5-finger groups
-# cannot be point-symmetric, so they take one corner each of five orbits
-# {(+-a, +-b)}: group 1h holds a zero-mean choice and the others are its
-# mirror images in x, in y and through the centre. The centre slot and the two
-# ends of row 0 are dummies.
-ODD_ORBIT = [(-1, 1), (2, -1), (-3, -1), (4, -1), (-2, 2)]
-ODD_GROUPS = {
-    ("VRH", "drain1h"): ODD_ORBIT,
-    ("VRL", "drain1l"): [(-x, y) for x, y in ODD_ORBIT],
-    ("VRH", "drain0h"): [(x, -y) for x, y in ODD_ORBIT],
-    ("VRL", "drain0l"): [(-x, -y) for x, y in ODD_ORBIT],
-}
+# Slots on a 17 x 5 grid, columns -8..8 and rows -2..2. The input pair fills
+# rows +-2 alone, alternating X and Y, so X and Y wires run in two rows only.
+# Pair 2 fills rows +-1 in point-symmetric pairs. Each 5-finger group puts three
+# fingers in row 0 and one in each of rows +-1 with a zero x sum; the 1l and 0l
+# groups are the 1h and 0h groups mirrored in x. Column 0 is a tap as wide as a
+# finger, so the column pitch stays even.
+ODD_1H = {0: [1, 4, -6], 1: [3], -1: [-2]}
+ODD_0H = {0: [2, -5, 3], 1: [1], -1: [-1]}
 INPUT_X = ("TOPP", "X")
 INPUT_Y = ("TOPN", "Y")
 BRANCH_H = ("VRH", "drain2h")
@@ -233,38 +272,39 @@ def array_map():
             assert point not in slots, f"slot {point} taken twice"
             slots[point] = group
 
-    def pair(group, x, y):
-        put(group, [(x, y), (-x, -y)])
-
-    for group, points in ODD_GROUPS.items():
-        put(group, points)
-    for x, group in ((1, INPUT_X), (2, INPUT_Y), (3, INPUT_Y), (4, INPUT_X),
-                     (5, BRANCH_H), (6, BRANCH_L)):
-        pair(group, x, 0)
-    pair(BRANCH_H, 0, 1)
-    pair(BRANCH_L, 0, 2)
-    # each orbit splits into two point-symmetric pairs, mirror images in x
-    for k, (a, b) in enumerate(((1, 2), (3, 2), (4, 2), (5, 1), (6, 1), (5, 2))):
-        first, second = (INPUT_X, INPUT_Y) if k % 2 == 0 else (INPUT_Y, INPUT_X)
-        pair(first, a, b)
-        pair(second, -a, b)
-    for k, (a, b) in enumerate(((7, 1), (6, 2), (7, 2))):
-        first, second = (BRANCH_H, BRANCH_L) if k % 2 == 0 else (BRANCH_L, BRANCH_H)
-        pair(first, a, b)
-        pair(second, -a, b)
+    for (gate, drain), rows, sign in ((("VRH", "drain1h"), ODD_1H, 1),
+                                      (("VRL", "drain1l"), ODD_1H, -1),
+                                      (("VRH", "drain0h"), ODD_0H, 1),
+                                      (("VRL", "drain0l"), ODD_0H, -1)):
+        put((gate, drain), [(sign * x, y) for y, xs in rows.items() for x in xs])
+    for x in range(1, 9):
+        first, second = (INPUT_X, INPUT_Y) if x % 2 else (INPUT_Y, INPUT_X)
+        put(first, [(x, 2), (-x, -2)])
+        put(second, [(-x, 2), (x, -2)])
+    for x in range(4, 9):
+        first, second = (BRANCH_H, BRANCH_L) if x % 2 == 0 else (BRANCH_L, BRANCH_H)
+        put(first, [(x, 1), (-x, -1)])
+        put(second, [(-x, 1), (x, -1)])
     return slots
 
 
-ARRAY_ORDER = ["drain2h", "drain1h", "drain0h", "X", "VRH", "TOPP", "tail", "VSSA",
-               "TOPN", "VRL", "Y", "drain0l", "drain1l", "drain2l"]
+ARRAY_SLOTS = 13     # channel of the fullest unit row; every unit row gets it
 
-ORDER = ["THR2", "THR1", "THR0", "thr2b", "thr1b", "thr0b", "drain2h", "drain1h",
-         "drain0h", "VDDA", "X", "CKC", "VSSA", "Y", "cross", "drain0l", "drain1l",
-         "drain2l", "thr0t", "thr1t", "thr2t", "runb", "RUN", "tail", "limit", "stop"]
+# Track and lane orders. A branch drain is switched onto X or onto Y by its
+# THR bit, so two drain wires side by side become X-Y coupling in some codes:
+# every drain wire has a quiet net or an empty track on either side. An
+# adjacent 20 fF pair took the worst stage gain from 6.2 to 4.4 at tt.
+SPACER = "_"
+ARRAY_ORDER = ["TOPP", "X", "VSSA", "Y", "TOPN", "drain2h", "VRH", "drain0h", SPACER,
+               "drain1h", "tail", "drain1l", SPACER, "drain0l", "VRL", "drain2l"]
 
-RIGHT_LANES = ["tail", "drain2h", "drain1h", "drain0h", "X", "VSSA", "Y", "drain0l",
-               "drain1l", "drain2l", "thr2b", "thr2t", "thr1b", "thr1t", "thr0b", "thr0t",
-               "runb", "CKC", "VDDA", "THR2", "THR1", "THR0", "RUN", "VSSA"]
+ORDER = ["THR2", "THR1", "THR0", "drain1h", "thr1b", "drain0h", "thr0b", "drain2h", "thr2b",
+         "X", "VSSA", "VDDA", "Y", "thr2t", "drain2l", "thr0t", "drain0l", "thr1t",
+         "drain1l", "runb", "RUN", "CKC", "cross", "tail", "limit", "stop"]
+
+RIGHT_LANES = ["tail", SPACER, "drain1h", "thr1b", "drain0h", "thr0b", "drain2h", "thr2b",
+               "X", "VSSA", "Y", "thr2t", "drain2l", "thr0t", "drain0l", "thr1t", "drain1l",
+               SPACER, "runb", "CKC", "VDDA", "THR2", "THR1", "THR0", "RUN", "VSSA"]
 LEFT_LANES = ["TOPP", "TOPN", "VRH", "VRL"]
 
 
@@ -286,14 +326,14 @@ def periphery():
                 strip("n", 1.0, 0.3, ["stop", "RUN", "VSSA", "RUN", "stop", "RUN", "VSSA",
                                       "RUN", "stop"]),
                 tap("n", "VSSA")]
-    n_row = ([tap("n", "VSSA")] + switches + inverters_n
-             + [strip("n", 0.42, 0.15, ["runb", "RUN", "VSSA"]), tap("n", "VSSA")])
-    p_row = ([tap("p", "VDDA"),
-              strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
-              strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
-              strip("p", 1.3, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
-              strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"])]
-             + inverters_p + [strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"]), tap("p", "VDDA")])
+    n_row = ([tap("n", "VSSA"), strip("n", 0.42, 0.15, ["runb", "RUN", "VSSA"])]
+             + inverters_n + switches + [tap("n", "VSSA")])
+    p_row = ([tap("p", "VDDA"), strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"])] + inverters_p
+             + [strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"]),
+                strip("p", 1.3, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
+                strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
+                strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
+                tap("p", "VDDA")])
     return tail_row, n_row, p_row
 
 
@@ -327,15 +367,10 @@ def build(path):
     x0 = 0.0
     y = 0.0
     unit_rows = []
-    # Taps between columns 4 and 5 on either side keep every diffusion within
-    # 15 um of a tap (LU.2); the odd groups use columns -4..4 only, so their
-    # zero-mean placement survives the wider step.
     def array_items(fill):
         items = [tap("n", "VSSA"), dummy()]
-        for i in range(-7, 8):
-            if i in (-4, 5):
-                items.append(tap("n", "VSSA"))
-            items.append(fill(i))
+        for i in range(-8, 9):
+            items.append(tap("n", "VSSA", UNIT_W, strip_width(dummy())) if i == 0 else fill(i))
         return items + [dummy(), tap("n", "VSSA")]
 
     edge = array_items(lambda i: dummy())
@@ -344,9 +379,8 @@ def build(path):
         def fill(i, j=j):
             group = slots.get((i, j))
             return unit(*group) if group else dummy()
-        items = array_items(fill)
         unit_rows.append(len(lay.rows))
-        y = lay.draw_row(f"array{j:+d}", "n", items, x0, y, ARRAY_ORDER, fixed=True)
+        y = lay.draw_row(f"array{j:+d}", "n", array_items(fill), x0, y, ARRAY_ORDER, ARRAY_SLOTS)
     y = lay.draw_row("dummy_top", "n", edge, x0, y, ["VSSA"])
 
     # equal row pitch in the array, so the index centroid is the drawn one
@@ -359,10 +393,10 @@ def build(path):
     groups = check_centroids(lay.gates, centre)
 
     tail_row, n_row, p_row = periphery()
-    y = lay.draw_row("tail", "n", tail_row, x0, y + 0.5, ORDER)
-    y = lay.draw_row("select", "n", n_row, x0, y + 0.5, ORDER)
-    p_base = y + 1.0
-    y = lay.draw_row("load", "p", p_row, x0, p_base, ORDER)
+    array_right = lay.rows[unit_rows[0]]["x2"]
+    y = lay.draw_row("tail", "n", tail_row, x0, y + 0.5, ORDER, right=array_right)
+    y = lay.draw_row("select", "n", n_row, x0, y + 0.5, ORDER, right=array_right)
+    y = lay.draw_row("load", "p", p_row, x0, y + 1.0, ORDER, right=array_right)
     for x1, y1, x2, y2 in lay.nwells:
         lay.box("nwell", x1, y1, x2, y2)
 
@@ -370,7 +404,8 @@ def build(path):
     right = max(lay.rows[0]["x"][-1], max(r["x"][-1] for r in lay.rows)) + 2.0
     lanes = []
     for k, net in enumerate(RIGHT_LANES):
-        lanes.append((net, snap(right + k * LANE_PITCH)))
+        if net != SPACER:
+            lanes.append((net, snap(right + k * LANE_PITCH)))
     for k, net in enumerate(LEFT_LANES):
         lanes.append((net, snap(x0 - 1.0 - (len(LEFT_LANES) - 1 - k) * LANE_PITCH)))
     lane_x = {}
@@ -395,6 +430,9 @@ def build(path):
         lay.box("met4", capm[0] + 0.075, capm[1] + 0.075, capm[2] - 0.075, capm[3] - 0.075)
         # bottom plate onto the VSSA lane
         c.cuts("via2", cap_lane - 0.1, capm[1] + 0.3, cap_lane + 0.1, capm[3] - 0.3)
+        lay.box("met2", cap_lane - 0.14, capm[1] + 0.215, cap_lane + 0.14, capm[3] - 0.215)
+        lay.lane_pads.setdefault(("VSSA", cap_lane), []).append(
+            (capm[1] + 0.215, capm[3] - 0.215, 0.14))
     pins = {("VSSA", cap_lane): (plates["Y"][1], plates["X"][3])}
 
     # X and Y reach their top plates on met4 at the height of each plate's centre
@@ -405,6 +443,8 @@ def build(path):
         sy = snap((capm[1] + capm[3]) / 2)
         stubs[net] = sy
         lay.box("via2", lx - 0.1, sy - 0.1, lx + 0.1, sy + 0.1)
+        lay.box("met2", lx - 0.14, sy - 0.185, lx + 0.14, sy + 0.185)
+        lay.lane_pads.setdefault((net, lx), []).append((sy - 0.185, sy + 0.185, 0.14))
         lay.box("met3", lx - 0.25, sy - 0.25, lx + 0.25, sy + 0.25)
         lay.box("via3", lx - 0.1, sy - 0.1, lx + 0.1, sy + 0.1)
         lay.box("met4", lx - 0.25, sy - 0.25, capm[0] + 1.0, sy + 0.25)
@@ -415,6 +455,8 @@ def build(path):
     run_y = snap(plates["X"][3] + CAPM_M3_ENC + BOTTOM_PLATE_SPACE + 0.5)
     edge_x = snap(plates["X"][2] + CAPM_M3_ENC)
     lay.box("via2", run_x - 0.1, run_y - 0.1, run_x + 0.1, run_y + 0.1)
+    lay.box("met2", run_x - 0.14, run_y - 0.185, run_x + 0.14, run_y + 0.185)
+    lay.lane_pads.setdefault(("RUN", run_x), []).append((run_y - 0.185, run_y + 0.185, 0.14))
     lay.box("met3", run_x - 0.25, run_y - 0.25, edge_x, run_y + 0.25)
     pins[("RUN", run_x)] = (run_y - 0.25, run_y + 0.25)
 
