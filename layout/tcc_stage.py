@@ -176,10 +176,10 @@ class Layout:
         y1, y2 = y0 - IMPLANT_DIFF_ENC, y0 + max_w + IMPLANT_DIFF_ENC
         spans = sorted([(a, b, False) for a, b, _ in device_x] + [(a, b, True) for a, b, _ in tap_x])
         for k, (a, b, is_tap) in enumerate(spans):
-            left = (a + spans[k - 1][1]) / 2 if k else a - IMPLANT_DIFF_ENC
-            right = (b + spans[k + 1][0]) / 2 if k + 1 < len(spans) else b + IMPLANT_DIFF_ENC
+            low = (a + spans[k - 1][1]) / 2 if k else a - IMPLANT_DIFF_ENC
+            high = (b + spans[k + 1][0]) / 2 if k + 1 < len(spans) else b + IMPLANT_DIFF_ENC
             implant = "psdm" if (kind == "n") == is_tap else "nsdm"
-            self.box(implant, left, y1, right, y2)
+            self.box(implant, low, y1, high, y2)
         if kind == "p":
             self.nwells.append((x0 - NWELL_PDIFF_ENC - 0.2, y0 - NWELL_PDIFF_ENC - 0.2,
                                 x + NWELL_PDIFF_ENC + 0.2, y0 + max_w + NWELL_PDIFF_ENC + 0.2))
@@ -367,6 +367,7 @@ def build(path):
     x0 = 0.0
     y = 0.0
     unit_rows = []
+
     def array_items(fill):
         items = [tap("n", "VSSA"), dummy()]
         for i in range(-8, 9):
@@ -436,12 +437,10 @@ def build(path):
     pins = {("VSSA", cap_lane): (plates["Y"][1], plates["X"][3])}
 
     # X and Y reach their top plates on met4 at the height of each plate's centre
-    stubs = {}
     for net in ("X", "Y"):
         capm = plates[net]
         lx = lane_x[net][0]
         sy = snap((capm[1] + capm[3]) / 2)
-        stubs[net] = sy
         lay.box("via2", lx - 0.1, sy - 0.1, lx + 0.1, sy + 0.1)
         lay.box("met2", lx - 0.14, sy - 0.185, lx + 0.14, sy + 0.185)
         lay.lane_pads.setdefault((net, lx), []).append((sy - 0.185, sy + 0.185, 0.14))
