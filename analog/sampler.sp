@@ -108,7 +108,9 @@ XGCP   casc_p   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * transient with a too-small timestep in sampler_sfdr, with all six junctions,
 * without the cascode islands, and with the switch wells alone. The junctions
 * stay reverse biased in every mode, and their leakage runs from VDDA or the
-* boot n-well to VSSA without touching a top plate.
+* boot n-well to VSSA without touching a top plate. The deep n-well to
+* substrate junctions are left out too, because the kit's Magic extraction
+* writes no such diode and LVS would find the schematic's one missing.
 
 * ---- Bootstrapped switch, negative side --------------------------------------
 
@@ -142,9 +144,6 @@ XGDN3  clamp_n  VDDA     casc_n casc_n sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 
 XGDN4  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate low while the top plate dips at wake
 XGDN2  casc_n   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XGCN   casc_n   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* deep n-well to substrate
-XDNW   VSSA     VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
 
 * ---- Calibration join --------------------------------------------------------
 
