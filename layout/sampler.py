@@ -199,7 +199,9 @@ def side_groups():
     """Deep n-well groups of the positive side, outer end first."""
     casc = Group("iso", [Tap("casc_p", "p"), Mos("XGDP3", 3)])
     clamp = Group("iso", [Tap("clamp_p", "p"), Mos("XGDP1"), Mos("XGDP4")])
-    boot = Group("boot", [Tap("nwell_p", "n"), Mos("XCHP"), Mos("XNWP1"), Mos("XNWP2"),
+    # The n-well tap sits mid-strip: at an end its nsdm came within 0.38 um of
+    # the neighbouring p-well's nsdm across the strip edge.
+    boot = Group("boot", [Mos("XCHP"), Mos("XNWP1"), Mos("XNWP2"), Tap("nwell_p", "n"),
                           Mos("XNWP3"), Mos("XNWP4"), Mos("XGUP")])
     well = Group("iso", [Mos("XDRP1"), Mos("XWFP"), Mos("XBOTP"), Mos("XSWP", 4),
                          Tap("well_p", "p")])
