@@ -287,12 +287,12 @@ def terminals(rows):
     return found
 
 
-CAP_LEVEL, BOTTOM_LEVEL, TOP_LEVEL = 6, 7, -1
+CAP_LEVEL, BOTTOM_LEVEL, TOP_LEVEL, BOOT_LEVEL = 6, 7, -1, 1.5
 EDGE_PORTS = {"VINP": BOTTOM_LEVEL, "VINN": BOTTOM_LEVEL, "TRK": BOTTOM_LEVEL,
               "PD": BOTTOM_LEVEL, "CALS": BOTTOM_LEVEL, "TOPP": TOP_LEVEL, "TOPN": TOP_LEVEL}
 
 
-def plan_trunks(found, fixed):
+def plan_trunks(found, fixed, keepout):
     levels = {}
     xs = {}
     for net, x, level in found:
@@ -308,6 +308,9 @@ def plan_trunks(found, fixed):
     def free(x, span, net):
         if abs(x) < TRUNK_PITCH / 2 and mirror_net(net) != net:
             return False
+        for x1, x2, low, high, owner in keepout:
+            if x1 < x < x2 and span[0] <= high and low <= span[1] and net != owner:
+                return False
         for other, (ox, ospan) in trunks.items():
             if abs(ox - x) < TRUNK_PITCH - EPS and ospan[0] <= span[1] and span[0] <= ospan[1]:
                 return False
@@ -320,8 +323,7 @@ def plan_trunks(found, fixed):
         if net in trunks:
             continue
         span = (min(levels[net]), max(levels[net]))
-        values = sorted(xs[net])
-        start = round(values[len(values) // 2] / TRUNK_PITCH)
+        start = round((min(xs[net]) + max(xs[net])) / 2 / TRUNK_PITCH)
         twin = mirror_net(net)
         for step in range(400):
             slot = start + (step + 1) // 2 * (1 if step % 2 else -1)
@@ -409,10 +411,11 @@ def place_caps():
 def cap_fixed(caps):
     fixed = {}
     for name, x1, x2, size, top, bottom in caps:
-        fixed[top] = (snap(round((x1 + x2) / 2 / TRUNK_PITCH) * TRUNK_PITCH), CAP_LEVEL)
+        level = BOOT_LEVEL if name in ("XCBP", "XCBN") else CAP_LEVEL
+        fixed[top] = (snap(round((x1 + x2) / 2 / TRUNK_PITCH) * TRUNK_PITCH), level)
         if name in ("XCBP", "XCBN"):
-            side = -1 if name == "XCBP" else 1
-            fixed[bottom] = (snap(fixed[top][0] + side * 3 * TRUNK_PITCH), CAP_LEVEL)
+            side = 1 if name == "XCBP" else -1
+            fixed[bottom] = (snap(fixed[top][0] + side * 3 * TRUNK_PITCH), level)
     gap = [c for c in caps if c[0] == "XPDC"][0][2]
     fixed["VSSA"] = (snap(gap + CAP_GAP / 2), CAP_LEVEL)
     boot = [c for c in caps if c[0] == "XCBP"][0][2]
@@ -430,7 +433,13 @@ def draw(path):
     caps = place_caps()
     fixed = cap_fixed(caps)
     found = terminals(rows)
-    trunks = plan_trunks(found, fixed)
+    # Trunks keep out from under the boot capacitors, except the bottom plate's own.
+    keepout = []
+    for name, x1, x2, size, top_net, bottom_net in caps:
+        if name in ("XCBP", "XCBN"):
+            margin = k.CAPM_M3_ENC + TRACK_W / 2 + 0.1
+            keepout.append((x1 - margin, x2 + margin, 2, 5, bottom_net))
+    trunks = plan_trunks(found, fixed, keepout)
     tracks = plan_tracks(found, trunks)
 
     # row heights and bands
@@ -464,6 +473,8 @@ def draw(path):
 
     lowest = min(track_y[key] for key in track_y if key[0] == 5)
     cap_top = snap(lowest - 3.2)
+    lowest = min(track_y[key] for key in track_y if key[0] == 1)
+    boot_top = snap(lowest - 0.6 - LAND_UP - 1.0)
 
     # ---- devices -----------------------------------------------------------------
     for index, row in enumerate(rows):
@@ -503,13 +514,16 @@ def draw(path):
         box("met1", x1, snap(y - TRACK_W / 2), x2, snap(y + TRACK_W / 2))
 
     # ---- capacitors ------------------------------------------------------------------
-    land_y = snap(cap_top + LAND_UP)
+    edge_top = cap_top
     edge = [c for c in caps if c[0] in EDGE_CAPS]
     bottom = min(snap(cap_top - c[3]) for c in edge)
     box("met3", snap(edge[0][1] - k.CAPM_M3_ENC), snap(bottom - k.CAPM_M3_ENC),
         snap(edge[-1][2] + k.CAPM_M3_ENC), snap(cap_top + k.CAPM_M3_ENC))
     ends = {}
     for name, x1, x2, size, top_net, bottom_net in caps:
+        boot = name in ("XCBP", "XCBN")
+        cap_top = boot_top if boot else edge_top
+        land_y = snap(cap_top + LAND_UP)
         y1 = snap(cap_top - size)
         box("capm", x1, y1, x2, cap_top)
         canvas.cuts("via3", x1 + 0.14, y1 + 0.14, x2 - 0.14, cap_top - 0.14)
@@ -520,7 +534,7 @@ def draw(path):
         canvas.cuts("via3", tx - 0.1, land_y + 0.65, tx + 0.1, land_y + 0.85)
         via2(canvas, tx, snap(land_y + 0.25))
         ends[top_net] = snap(land_y + 0.25)
-        if name in ("XCBP", "XCBN"):
+        if boot:
             box("met3", snap(x1 - k.CAPM_M3_ENC), snap(y1 - k.CAPM_M3_ENC),
                 snap(x2 + k.CAPM_M3_ENC), snap(cap_top + k.CAPM_M3_ENC))
             bx = trunks[bottom_net][0]
@@ -528,7 +542,7 @@ def draw(path):
             via2(canvas, bx, snap(cap_top + 0.55))
             ends[bottom_net] = snap(cap_top + 0.55)
     vx = trunks["VSSA"][0]
-    vy = snap(cap_top - 1.0)
+    vy = snap(edge_top - 1.0)
     via2(canvas, vx, vy)
     ends["VSSA"] = vy
 
@@ -539,7 +553,7 @@ def draw(path):
         x_min = min(x_min, min(g.x1 for g in row) - 2.5)
         x_max = max(x_max, max(g.x2 for g in row) + 2.5)
     y_top = snap(max(track_y.values()) + 0.6)
-    y_bottom = snap(bottom - 1.0)
+    y_bottom = snap(min(bottom, boot_top - DEVICES["XCBP"][2]["w"]) - 1.0)
     y_top = max(y_top, snap(baselines[0][0] + 3.0 + 2 * k.NWELL_DNWELL_IN))
     for net, (x, span) in trunks.items():
         ys = [track_y[(lv, n)] for (lv, n) in track_y if n == net]
