@@ -159,9 +159,10 @@ class Tap:
 class Group:
     """Items side by side in one well: sub, nwell, iso (p-well in deep n-well) or boot."""
 
-    def __init__(self, well, items):
+    def __init__(self, well, items, over=False):
         self.well = well
         self.items = items
+        self.over = over        # taller than its row's track band, crossed by the tracks
 
     def pack(self, x):
         for index, item in enumerate(self.items):
@@ -186,7 +187,7 @@ class Group:
         return max(item.height for item in self.items if isinstance(item, Mos))
 
     def mirrored(self):
-        return Group(self.well, [item.mirrored() for item in reversed(self.items)])
+        return Group(self.well, [item.mirrored() for item in reversed(self.items)], self.over)
 
 
 def width_of(group):
@@ -214,7 +215,9 @@ def place():
     dnwells = []
 
     # join on the axis
-    left_p = Mos("XJOINP", 6, share=2)
+    # Join fingers of 7 um or more stay in the model bin of the schematic's single
+    # wide devices; 3 um fingers raised the join to 682 ohm at ss.
+    left_p = Mos("XJOINP", 2, share=2)
     centre_tap = Tap("VDDA", "n")
     centre_tap.x = snap(-TAP_W / 2)
     left_p.x = snap(centre_tap.x - TAP_SPACE - left_p.width)
@@ -222,9 +225,10 @@ def place():
     nwell_left = snap(left_p.x - k.NWELL_PDIFF_ENC)
     dnwell_right = snap(nwell_left - NWELL_DNWELL)
 
-    join_n = Group("sub", [Tap("VSSA", "p"), Mos("XJOINN", 4, swap=True, share=2)])
+    join_n = Group("sub", [Tap("VSSA", "p"), Mos("XJOINN", 1, swap=True, share=2)])
     join_n.pack(snap(dnwell_right + k.NWELL_DNWELL_OUT + NDIFF_NWELL))
     assert join_n.x2 + NDIFF_NWELL <= nwell_left + EPS
+    join_n.over = join_p.over = True
     rows[0] += [join_n, join_p, join_n.mirrored()]
 
     # deep n-well section, packed from the axis outwards
@@ -449,7 +453,7 @@ def draw(path):
     baselines = []
     top = 0.0
     for index, row in enumerate(rows):
-        height = max(group.height for group in row)
+        height = max(group.height for group in row if not group.over)
         upper = count(2 * index)
         if index == 0:
             y0 = snap(-SD_FIRST - (upper - 1) * TRACK_PITCH - height)
@@ -554,7 +558,9 @@ def draw(path):
         x_max = max(x_max, max(g.x2 for g in row) + 2.5)
     y_top = snap(max(track_y.values()) + 0.6)
     y_bottom = snap(min(bottom, boot_top - DEVICES["XCBP"][2]["w"]) - 1.0)
-    y_top = max(y_top, snap(baselines[0][0] + 3.0 + 2 * k.NWELL_DNWELL_IN))
+    tallest = max(group.height for group in rows[0])
+    y_top = max(y_top, snap(baselines[0][0] + tallest + 1.0),
+                snap(baselines[0][0] + 3.0 + 2 * k.NWELL_DNWELL_IN))
     for net, (x, span) in trunks.items():
         ys = [track_y[(lv, n)] for (lv, n) in track_y if n == net]
         if net in ends:
@@ -603,7 +609,8 @@ def draw_group(canvas, group, y0, height, row, track_y):
             cx = snap(item.x + TAP_ENC)
             canvas.cuts("licon", cx, y0 + TAP_ENC, cx + k.LICON, y0 + item_height - TAP_ENC)
             y = track_y[(2 * row, item.net)]
-            rise(canvas, cx, snap(y0 + TAP_ENC - k.LI_LICON_ENC), y)
+            rise(canvas, cx, snap(y0 + TAP_ENC - k.LI_LICON_ENC), y,
+                 snap(y0 + item_height - TAP_ENC + k.LI_LICON_ENC))
             continue
         box("diff", item.x, y0, snap(item.x + item.width), snap(y0 + item.w))
         box("nsdm" if item.kind == "n" else "psdm", x1, snap(y0 - k.IMPLANT_DIFF_ENC),
@@ -628,7 +635,7 @@ def draw_group(canvas, group, y0, height, row, track_y):
         for cx1, cx2, net in item.column_licons():
             canvas.cuts("licon", cx1, y0 + k.DIFF_LICON_ENC, cx2, y0 + item.w - k.DIFF_LICON_ENC)
             rise(canvas, cx1, snap(y0 + k.DIFF_LICON_ENC - k.LI_LICON_ENC),
-                 track_y[(2 * row, net)])
+                 track_y[(2 * row, net)], snap(y0 + item.w - k.DIFF_LICON_ENC + k.LI_LICON_ENC))
 
     # wells of the logic and join groups; the deep n-well section draws its own
     if group.well == "nwell" and row != 2:
@@ -636,9 +643,9 @@ def draw_group(canvas, group, y0, height, row, track_y):
             snap(group.x2 + k.NWELL_PDIFF_ENC), snap(y0 + height + 0.25))
 
 
-def rise(canvas, x, y1, y):
-    """li from a licon column at x up to the track at y, with its mcon."""
-    canvas.box("li", x, y1, snap(x + k.LICON), snap(y + k.MCON / 2))
+def rise(canvas, x, y1, y, y2):
+    """li over a licon column (y1 to y2) and on up to the track at y, with its mcon."""
+    canvas.box("li", x, y1, snap(x + k.LICON), max(y2, snap(y + k.MCON / 2)))
     canvas.cuts("mcon", x, y - k.MCON / 2, x + k.LICON, y + k.MCON / 2)
 
 
