@@ -1,13 +1,10 @@
 # ==============================================================================
 # sampler.py : layout of the bootstrapped sampler pair
 # ==============================================================================
-"""Draws the sampler of analog/sampler.sp as build/gds/sampler.gds.
+"""Writes build/gds/sampler.gds, or the path given, from analog/sampler.sp.
 
-Devices stand in three rows of horizontal diffusion with vertical gates. Every
-source, drain and tap column rises on li to a met1 track above its row, every
-gate drops on li to a met1 track below it, and nets that leave a band run on
-vertical met2 trunks. The positive side is drawn left of the axis and mirrored
-for the negative side. The capacitors sit in one row under the transistors.
+Sources, drains and taps rise on li to met1 tracks over their row, gates drop
+to tracks under it, and nets that leave a band run on vertical met2 trunks.
 """
 
 import os
@@ -362,34 +359,50 @@ def plan_tracks(found, trunks):
         taken = []          # (index, x1, x2)
         done = set()
 
-        def fit(net):
-            x1 = min(spans[(level, net)]) - 0.16
-            x2 = max(spans[(level, net)]) + 0.16
-            index = 0
-            while any(i == index and a < x2 + k.M1_SPACE and x1 < b + k.M1_SPACE
-                      for i, a, b in taken):
-                index += 1
-            return index, x1, x2
+        def clear(index, x1, x2):
+            return not any(i == index and a < x2 + k.M1_SPACE and x1 < b + k.M1_SPACE
+                           for i, a, b in taken)
+
+        def extent(net):
+            return min(spans[(level, net)]) - 0.16, max(spans[(level, net)]) + 0.16
 
         for net in nets:
             if net in done:
                 continue
             twin = mirror_net(net)
-            index, x1, x2 = fit(net)
-            taken.append((index, x1, x2))
-            tracks[(level, net)] = (index, snap(x1), snap(x2))
-            done.add(net)
+            group = [net]
             if twin != net and (level, twin) in spans and twin not in done:
-                index, x1, x2 = fit(twin)
+                group.append(twin)
+            # A pair that does not overlap shares one index, so both sides see the
+            # same neighbours.
+            if len(group) == 2 and not (extent(twin)[0] < extent(net)[1] + k.M1_SPACE and
+                                        extent(net)[0] < extent(twin)[1] + k.M1_SPACE):
+                index = 0
+                while not all(clear(index, *extent(n)) for n in group):
+                    index += 1
+                picks = [index, index]
+            else:
+                picks = []
+                for n in group:
+                    index = 0
+                    while not clear(index, *extent(n)):
+                        index += 1
+                    picks.append(index)
+                    taken.append((index, *extent(n)))
+                taken = taken[:len(taken) - len(group)]
+            for n, index in zip(group, picks):
+                x1, x2 = extent(n)
                 taken.append((index, x1, x2))
-                tracks[(level, twin)] = (index, snap(x1), snap(x2))
-                done.add(twin)
+                tracks[(level, n)] = (index, snap(x1), snap(x2))
+                done.add(n)
     return tracks
 
 
 # ---- Capacitors -----------------------------------------------------------------------
 
-EDGE_CAPS = ["XTRKC", "XCALC", "XPDC", "XTRC", "XDLC", "XPDIC", "XBHC", "XJNC"]
+# XJNC sits on the axis, so the join trunk rising to row 1 passes both
+# switch gates alike.
+EDGE_CAPS = ["XTRKC", "XCALC", "XPDC", "XPDIC", "XJNC", "XTRC", "XDLC", "XBHC"]
 
 
 def place_caps():
