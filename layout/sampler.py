@@ -380,19 +380,15 @@ def plan_tracks(found, trunks):
                 index = 0
                 while not all(clear(index, *extent(n)) for n in group):
                     index += 1
-                picks = [index, index]
+                for n in group:
+                    taken.append((index, *extent(n)))
             else:
-                picks = []
                 for n in group:
                     index = 0
                     while not clear(index, *extent(n)):
                         index += 1
-                    picks.append(index)
                     taken.append((index, *extent(n)))
-                taken = taken[:len(taken) - len(group)]
-            for n, index in zip(group, picks):
-                x1, x2 = extent(n)
-                taken.append((index, x1, x2))
+            for n, (index, x1, x2) in zip(group, taken[-len(group):]):
                 tracks[(level, n)] = (index, snap(x1), snap(x2))
                 done.add(n)
     return tracks
