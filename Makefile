@@ -7,8 +7,10 @@ CORNER  ?= tt_1v80_27c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN   := sampler tcc_stage
 
-.PHONY: all build rtl generated converter test pytest signoff crossings clean
+.PHONY: all build rtl generated layout plots converter test pytest signoff crossings clean
 
 # ---- Default: the whole converter at typical ----------------------------------
 all: converter
@@ -21,7 +23,7 @@ converter: build
 	@cat $(BUILD)/converter/spec/adc_dc/$(CORNER)/post.log
 
 # ---- Build from source -----------------------------------------------------------
-build: rtl generated
+build: rtl generated layout
 
 rtl: $(BUILD)/rtl/sugtar_ctrl_cal1.vvp $(BUILD)/rtl/sugtar_ctrl.json
 
@@ -47,6 +49,19 @@ generated:
 	for block in cdac tcc_stage; do \
 	  $(PYTHON) analog/$${block}_gen.py > $(BUILD)/analog/$$block.sp || exit 1; \
 	  cmp $(BUILD)/analog/$$block.sp analog/$$block.sp || exit 1; \
+	done
+
+# Drawn blocks: the GDS stays in build/ and the sign-off extracts it.
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/sky130.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@
+
+# Layout pictures, committed in doc/plots
+plots: layout
+	for block in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/png.py $(BUILD)/gds/$$block.gds doc/plots/layout_$$block.png || exit 1; \
 	done
 
 # ---- Tests and sign-off --------------------------------------------------------

@@ -11,14 +11,10 @@ from sugtar.measure.netlist import logical_lines
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-# The deep n-well to substrate junction is a parasitic of the drawn well, not a
-# designed device, so it is the one model allowed beside the three of the
-# specification.
 ALLOWED = {
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__cap_mim_m3_1",
-    "sky130_fd_pr__model__parasitic__diode_ps2dn",
 }
 
 
