@@ -261,7 +261,8 @@ def place():
         "XTRKP", "XPDP", "XCALP", "XPDIP", "XTRP1", "XTRP2", "XTRK", "XHOP", "XDLP",
         "XHLP1", "XHLP2", "XHLK", "XBHP", "XJNP1", "XJNP2", "XJNK", "XJBP")] + [Tap("VDDA", "n")])
     side_n = Group("sub", [Tap("VSSA", "p"), Mos("XWDP"), Mos("XBDP1", 2), Mos("XBDP2", 2),
-                           Mos("XDRP2"), Mos("XGDP2")])
+                           Mos("XDRP2"), Mos("XGDP2"),
+                           Mos("XGDP5")])
     side_p = Group("nwell", [Tap("VDDA", "n"), Mos("XBUP"), Mos("XDRP3"), Mos("XGCP")])
     for row, centre, group in ((1, nmos, side_n), (2, pmos, side_p)):
         half = width_of(centre) / 2
@@ -344,6 +345,13 @@ def plan_trunks(found, fixed, keepout):
     return trunks
 
 
+# Net pairs kept off neighbouring tracks. Side by side, trk_b and hold coupled
+# about 5 fF and 4 fF into cal_b and kicked it up to 80 mV above VDDA, and hold
+# kicked track_late 50 mV below VSSA.
+APART = {frozenset(pair) for pair in (("trk_b", "cal_b"), ("hold", "cal_b"),
+                                      ("hold", "track_late"))}
+
+
 def plan_tracks(found, trunks):
     """Track index of every (level, net), mirrored nets on equal indices where they fit."""
     spans = {}
@@ -356,12 +364,16 @@ def plan_tracks(found, trunks):
     for level in sorted({level for level, _ in spans}):
         nets = sorted((net for lv, net in spans if lv == level),
                       key=lambda net: (-(max(spans[(level, net)]) - min(spans[(level, net)])), net))
-        taken = []          # (index, x1, x2)
+        taken = []          # (index, x1, x2, net)
         done = set()
 
-        def clear(index, x1, x2):
-            return not any(i == index and a < x2 + k.M1_SPACE and x1 < b + k.M1_SPACE
-                           for i, a, b in taken)
+        def clear(index, x1, x2, net):
+            for i, a, b, owner in taken:
+                if not (a < x2 + k.M1_SPACE and x1 < b + k.M1_SPACE):
+                    continue
+                if i == index or (abs(i - index) == 1 and frozenset((net, owner)) in APART):
+                    return False
+            return True
 
         def extent(net):
             return min(spans[(level, net)]) - 0.16, max(spans[(level, net)]) + 0.16
@@ -378,17 +390,17 @@ def plan_tracks(found, trunks):
             if len(group) == 2 and not (extent(twin)[0] < extent(net)[1] + k.M1_SPACE and
                                         extent(net)[0] < extent(twin)[1] + k.M1_SPACE):
                 index = 0
-                while not all(clear(index, *extent(n)) for n in group):
+                while not all(clear(index, *extent(n), n) for n in group):
                     index += 1
                 for n in group:
-                    taken.append((index, *extent(n)))
+                    taken.append((index, *extent(n), n))
             else:
                 for n in group:
                     index = 0
-                    while not clear(index, *extent(n)):
+                    while not clear(index, *extent(n), n):
                         index += 1
-                    taken.append((index, *extent(n)))
-            for n, (index, x1, x2) in zip(group, taken[-len(group):]):
+                    taken.append((index, *extent(n), n))
+            for n, (index, x1, x2, _) in zip(group, taken[-len(group):]):
                 tracks[(level, n)] = (index, snap(x1), snap(x2))
                 done.add(n)
     return tracks
