@@ -99,9 +99,9 @@ XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * tracking.
 XGDP1  gate_p   boot_top_p clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ follower, small so the top plate kicks the gate little at wake
 XGDP3  clamp_p  VDDA     casc_p casc_p sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode, takes the drop while the gate falls
-XGDP4  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate low while the top plate dips at wake
+XGDP4  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds the gate low while the top plate dips at wake
 XGDP2  casc_p   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGDP5  casc_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGDP5  casc_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XGCP   casc_p   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * The p-well junctions to the deep n-well (switch wells about 20 fF, follower
@@ -142,9 +142,9 @@ XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * gate discharge, as on the positive side
 XGDN1  gate_n   boot_top_n clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ follower, small so the top plate kicks the gate little at wake
 XGDN3  clamp_n  VDDA     casc_n casc_n sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode, takes the drop while the gate falls
-XGDN4  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate low while the top plate dips at wake
+XGDN4  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds the gate low while the top plate dips at wake
 XGDN2  casc_n   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGDN5  casc_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGDN5  casc_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XGCN   casc_n   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ---- Calibration join --------------------------------------------------------

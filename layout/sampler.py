@@ -349,7 +349,8 @@ def plan_trunks(found, fixed, keepout):
 # about 5 fF and 4 fF into cal_b and kicked it up to 80 mV above VDDA, and hold
 # kicked track_late 50 mV below VSSA.
 APART = {frozenset(pair) for pair in (("trk_b", "cal_b"), ("hold", "cal_b"),
-                                      ("hold", "track_late"))}
+                                      ("hold", "track_late"), ("track", "hold"),
+                                      ("trk_b", "casc_p"), ("trk_b", "casc_n"))}
 
 
 def plan_tracks(found, trunks):
