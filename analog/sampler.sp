@@ -73,7 +73,7 @@ XWDP   well_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
 
 * boot capacitor charge and power-down reset
-XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ recharges in a few ns
+XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ brings the top plate to VDDA as the gate falls; at 1 um the drawn plates lagged the gate by 0.3 V
 XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
@@ -82,7 +82,7 @@ XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0
 XNWP1  nwell_p  boot_top_p VDDA nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWP2  nwell_p  VDDA  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWP3  nwell_p  boot_bot_p boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ties the well to the top plate while the capacitor is charged
-XNWP4  nwell_p  gate_p   boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ties the well to the top plate while the switch is off, else it keeps an overshoot above VDDA
+XNWP4  nwell_p  gate_p   boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ ties the well to the top plate while the switch is off, wide for the well's 30 fF of wiring and deep n-well
 
 * gate drive
 XGUP   gate_p   drive_p  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
@@ -97,10 +97,14 @@ XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * while tracking, so the follower's p-well must sit in a deep n-well tied to
 * nwell_p. The cascode's p-well is tied to casc_p, which is held at VDDA while
 * tracking.
+*
+* The pull-down is split. XGDP2 alone sets the fall, slow enough for the boot
+* top plate and n-well to come down to VDDA with the gate. XGDP5 joins once
+* hold_late rises and holds the gate at VSSA while the plates fall at wake.
 XGDP1  gate_p   boot_top_p clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ follower, small so the top plate kicks the gate little at wake
 XGDP3  clamp_p  VDDA     casc_p casc_p sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode, takes the drop while the gate falls
 XGDP4  gate_p   VDDA     clamp_p clamp_p sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds the gate low while the top plate dips at wake
-XGDP2  casc_p   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGDP2  casc_p   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 um let the gate fall 0.3 V ahead of its n-well at ss
 XGDP5  casc_p   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XGCP   casc_p   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -122,7 +126,7 @@ XWDN   well_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten times the gate node
 
 * boot capacitor charge and power-down reset
-XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ recharges in a few ns
+XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ brings the top plate to VDDA as the gate falls; at 1 um the drawn plates lagged the gate by 0.3 V
 XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
 XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
@@ -131,7 +135,7 @@ XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0
 XNWN1  nwell_n  boot_top_n VDDA nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWN2  nwell_n  VDDA  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWN3  nwell_n  boot_bot_n boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ties the well to the top plate while the capacitor is charged
-XNWN4  nwell_n  gate_n   boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ties the well to the top plate while the switch is off, else it keeps an overshoot above VDDA
+XNWN4  nwell_n  gate_n   boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ ties the well to the top plate while the switch is off, wide for the well's 30 fF of wiring and deep n-well
 
 * gate drive
 XGUN   gate_n   drive_n  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
@@ -143,7 +147,7 @@ XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 XGDN1  gate_n   boot_top_n clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ follower, small so the top plate kicks the gate little at wake
 XGDN3  clamp_n  VDDA     casc_n casc_n sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ cascode, takes the drop while the gate falls
 XGDN4  gate_n   VDDA     clamp_n clamp_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds the gate low while the top plate dips at wake
-XGDN2  casc_n   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGDN2  casc_n   hold     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 um let the gate fall 0.3 V ahead of its n-well at ss
 XGDN5  casc_n   hold_late VSSA VSSA   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XGCN   casc_n   hold     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
