@@ -54,7 +54,7 @@ generated:
 # Drawn blocks: the GDS stays in build/ and the sign-off extracts it.
 layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.py layout/sky130.py
+$(BUILD)/gds/%.gds: layout/%.py layout/sky130.py analog/%.sp
 	mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) $< $@
 

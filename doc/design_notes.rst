@@ -175,6 +175,20 @@ Cause
 Fix
    The generator writes only to standard output.
 
+3.2 A netlist change drawn with the old layout
+----------------------------------------------
+
+Failed
+   A resized sampler device was simulated with the old drawing after
+   ``make layout``.
+
+Cause
+   The GDS rule depended only on the layout scripts, while the sampler's
+   script reads every size and net from ``analog/sampler.sp``.
+
+Fix
+   Each drawn block's GDS also depends on its netlist in ``analog/``.
+
 4. Sampler
 ==========
 
@@ -825,3 +839,147 @@ Fix
    LSB at 3 sigma, under the 1 LSB limit) is the one the error budget
    uses.
 
+
+7. Layout
+=========
+
+7.1 N-diffusion too far from a substrate tap in the finger array
+----------------------------------------------------------------
+
+Failed
+   Magic's full rules flagged LU.2 (n-diffusion more than 15 um from a p-tap)
+   in the first ``tcc_stage`` layout.
+
+Cause
+   The 45 um rows of unit fingers had taps only at their ends.
+
+Fix
+   A tap column as wide as one finger at the centre of the array, so the
+   finger pitch stays even and every diffusion is within 15 um of a tap.
+
+7.2 Poly contact too close to p+ diffusion
+------------------------------------------
+
+Failed
+   Magic's licon.9 and psdm.5a in the stage's n-well row.
+
+Cause
+   The PMOS poly contacts sat 0.19 um from the diffusion, the KLayout deck's
+   minimum, where Magic's rules need 0.235 um next to p+.
+
+Fix
+   PMOS poly contacts at 0.235 um from the diffusion.
+
+7.3 Stage gain lost to the branch drain wiring
+----------------------------------------------
+
+Failed
+   The first extracted ``tcc_stage`` gave a worst stage gain of 4.44 at tt
+   (``tcc_noise`` through ``signoff/tcc_stage.toml``, stage extracted, latch
+   schematic), against 6.20 on the schematic.
+
+Cause
+   The branch drain tracks ran side by side in the channels. At THR 100 pair 2
+   steers to the other side, so about 37 fF of track coupling became X to Y
+   coupling. The wiring also added about 100 fF on X and about 50 fF on each
+   branch drain. With the drain wiring cut from a scratch copy of the
+   extracted netlist the gain went back to 6.1 and 6.4.
+
+Fix
+   Drain tracks kept apart, the input pair alone in the outer rows, the
+   periphery moved next to the lanes, and 0.14 um tracks and lanes with pads
+   only at contacts. The gain rose to 5.30 at tt, still short of the 6 of
+   ``tcc_gain_typical``.
+
+7.4 Metal 2 spacing between via pads
+------------------------------------
+
+Failed
+   m2.2 in both DRC decks on the stage.
+
+Cause
+   A notch between two close via pads on one lane, and a 0.37 um via2 pad
+   0.115 um from the next lane's pad.
+
+Fix
+   Close pads are joined at full width, and via2 pads are 0.28 x 0.37 um.
+
+7.5 N-select spacing at the boot n-well tap
+-------------------------------------------
+
+Failed
+   KLayout's nsdm.1 (0.38 um) in the first ``sampler`` layout.
+
+Cause
+   The nwell_p tap at the end of the boot PMOS strip put its n-select 0.27 um
+   from the n-select of the neighbouring p-well NMOS, across the strip edge.
+
+Fix
+   The n-well tap moved to the middle of the strip.
+
+7.6 Join fingers in another model bin
+-------------------------------------
+
+Failed
+   With the join drawn as 3 um fingers, ``sampler_sfdr`` through
+   ``signoff/sampler.toml`` read join_ohm 682 ohm at ss, against 612 ohm on
+   the schematic and a 700 ohm limit.
+
+Cause
+   The kit's models are binned by finger width. Fingers of 3 um fall in the
+   3.01 to 5 um bin for the NMOS and the 1 to 3 um bin for the PMOS, while the
+   schematic's single 24 and 36 um devices use the bin of 7 um and up.
+
+Fix
+   XJOINN drawn as 2 x 12 um and XJOINP as 4 x 9 um, 622 ohm at ss
+   (extracted). The centre of the block grew and its area went from 2745 to
+   3237 um2.
+
+7.7 Unequal gate wiring on the two sides
+----------------------------------------
+
+Failed
+   The first extraction gave gate_p 8.26 fF and gate_n 8.84 fF of wiring.
+
+Cause
+   The join net's trunk rose from XJNC at the right end of the capacitor row
+   and ran past gate_n only.
+
+Fix
+   XJNC moved to the axis, and mirrored nets share one track index where they
+   do not overlap. The gates carry 8.42 and 8.41 fF.
+
+7.8 Boot PMOS overstressed after extraction
+-------------------------------------------
+
+Failed
+   With the drawn sampler extracted, ``sampler_stress`` read 287 mV over the
+   supply at tt, 390 mV at ss and 194 mV at ff, against 38 mV on the
+   schematic. The worst device was the boot charge PMOS XCHP/XCHN, gate to
+   n-well, just after the track falls: the switch gate reached 0.2 V while
+   the boot top plate and the floating n-well were still at 2.07 and 2.18 V
+   (tt).
+
+Cause
+   The wiring adds about 17 fF on each boot bottom plate, 8 fF on each top
+   plate and 29 fF on each floating n-well, 17 fF of it from the deep n-well
+   to the substrate. On the schematic XGUP stays on while the gate falls, so
+   the discharge pulls both boot plates down about 1.1 V. With the extra
+   wiring the same charge moves them only about 0.7 V, and the rest had to go
+   through a 1 um XCHP and 0.42 um n-well ties, about 0.3 ns. Speeding up the
+   track edge made it worse (290 mV). At ss, cold, the gate fell faster than
+   the ties could bring the plates and n-well down. Once the devices were
+   resized, the new routing put trk_b and hold beside cal_b and hold beside
+   track_late, and their 2 to 5 fF of coupling kicked those nodes 50 to 68 mV
+   past the rails.
+
+Fix
+   XCHP/XCHN widened to 3 um, the n-well ties XNW*3 to 1.5 um and XNW*4 to
+   3 um. The gate pull-down is split: a 0.5 um XGDP2/XGDN2 on hold sets a
+   slower gate fall, and a new 1.5 um XGDP5/XGDN5 on hold_late holds the gate
+   at VSSA once it has fallen. XGDP4/XGDN4 and XGCP/XGCN went to 0.84 um. The
+   layout keeps the kicking pairs of control nets off neighbouring tracks.
+   Extracted, ``sampler_stress`` reads 40.1, 43.2 and 44.3 mV at tt, ss and
+   ff, ``sampler_sfdr`` 100.4, 101.8 and 101.5 dB, and ``hold_droop`` rose
+   from about 0.10 to 0.13 LSB (0.145 at ff, limit 0.25). Each figure is from
+   one ``signoff sim`` run of its bench at that corner.
