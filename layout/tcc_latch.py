@@ -5,7 +5,8 @@
 import os
 import sys
 
-from sky130 import Canvas
+from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
+                    M3_VIA2_ENC_SIDE, VIA, VIA2)
 
 # Every device row is a band of fingers. Source and drain nets run on met2 tracks
 # over and below the diffusion, gate nets on met2 tracks above the poly contacts,
@@ -16,12 +17,13 @@ from sky130 import Canvas
 
 SD = 0.40              # source/drain region between gates
 ISLAND_GAP = 0.27      # diffusion to diffusion
-TRACK = 0.37           # met2 track, encloses via and via2
+TRACK = round(VIA2 + 2 * M2_VIA2_ENC_SIDE, 3)   # met2 track
 TRACK_PITCH = 0.53
-STUB = 0.32            # met1 stub, encloses via
+STUB = round(VIA + 2 * M1_VIA_ENC_SIDE, 3)           # met1 stub
+STUB_END = round(VIA / 2 + M1_VIA_ENC, 3)            # stub end past a via centre
 PAD = 0.33             # poly and li pad around a licon
 GATE_LICON = 0.27      # gate licon above the diffusion edge (licon.14, li.3)
-COLUMN = 0.40          # met3 column
+COLUMN = round(VIA2 + 2 * M3_VIA2_ENC_SIDE, 3)       # met3 column
 COLUMN_PITCH = 0.70
 BAND_GAP = 0.30
 IMPLANT = 0.125
@@ -29,8 +31,8 @@ NWELL_ENC = 0.18
 TAP_HEIGHT = 0.41
 
 # Column order west to east: the stage faces the west edge.
-COLUMNS = ["RUN", "VSSA", "CMP", "setx", "X", "topx", "outx",
-           "outy", "topy", "Y", "sety", "CMPB", "VDDA"]
+COLUMNS = ["RUN", "CMP", "setx", "X", "topx", "outx", "VSSA",
+           "VDDA", "outy", "topy", "Y", "sety", "CMPB"]
 
 
 def r(value):
@@ -41,7 +43,7 @@ class Latch:
     def __init__(self):
         self.canvas = Canvas("tcc_latch")
         self.column_x = {net: r(COLUMN / 2 + i * COLUMN_PITCH) for i, net in enumerate(COLUMNS)}
-        self.centre = r((self.column_x["outx"] + self.column_x["outy"]) / 2)
+        self.centre = r((self.column_x["VSSA"] + self.column_x["VDDA"]) / 2)
         self.landings = {net: [] for net in COLUMNS}
         self.y = 0.0
         self.pdiff = []
@@ -78,7 +80,7 @@ class Latch:
         # Tracks: source and drain ones from the diffusion top down
         sd_track_y = {net: width - TRACK / 2 - i * TRACK_PITCH for i, net in enumerate(sd_order)}
         sd_bottom = min([0.0] + [y - TRACK / 2 for y in sd_track_y.values()])
-        gate_track_y = {net: width + 0.21 + TRACK / 2 + i * TRACK_PITCH
+        gate_track_y = {net: width + GATE_LICON - 0.06 + STUB_END + i * TRACK_PITCH
                         for i, net in enumerate(gate_order)}
         band_bottom = min(sd_bottom, -0.13 - IMPLANT)
         y0 = r(self.y - band_bottom)
@@ -99,7 +101,8 @@ class Latch:
                 self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
                 self.box("li", xc - PAD / 2, y0 - 0.02, xc + PAD / 2, y0 + width + 0.02)
                 if net in sd_track_y:
-                    self.box("met1", xc - STUB / 2, y0 + sd_bottom, xc + STUB / 2, y0 + width)
+                    low = min(0.0, sd_track_y[net] - STUB_END)
+                    self.box("met1", xc - STUB / 2, y0 + low, xc + STUB / 2, y0 + width + 0.02)
                     self.via(xc, y0 + sd_track_y[net])
                     sd_vias[net].append(xc)
                 else:
@@ -116,8 +119,8 @@ class Latch:
                 self.canvas.cuts("licon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
                 self.canvas.cuts("mcon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
                 self.box("li", gc - PAD / 2, ly - 0.08, gc + PAD / 2, ly + 0.25)
-                top = y0 + gate_track_y[net] + STUB / 2
-                self.box("met1", gc - STUB / 2, ly - 0.06, gc + STUB / 2, max(top, ly + 0.23))
+                top = y0 + gate_track_y[net] + STUB_END
+                self.box("met1", gc - STUB / 2, ly - 0.06, gc + STUB / 2, max(top, ly + 0.27))
                 self.via(gc, y0 + gate_track_y[net])
                 gate_vias[net].append(gc)
             x = r(x + size + ISLAND_GAP)
