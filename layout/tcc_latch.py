@@ -8,27 +8,32 @@ import sys
 from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
                     M3_VIA2_ENC_SIDE, VIA, VIA2)
 
-# Every device row is a band of fingers. Source and drain nets run on met2 tracks
-# over and below the diffusion, gate nets on met2 tracks above the poly contacts,
-# and nets shared between bands on met3 columns. The matched pairs are drawn ABBA
-# about the centre line, and their columns sit mirrored about it.
+# Every device row is a band of diffusion islands. Source and drain nets run on
+# met2 tracks over and below the diffusion, gate nets on met2 tracks above the
+# poly contacts, and nets shared between bands on met3 columns. Every band is
+# mirror symmetric about the centre line with outx/outy, X/Y, setx/sety and
+# CMP/CMPB swapped, and so are the columns.
 
 # ---- Geometry, um --------------------------------------------------------------
 
-SD = 0.40              # source/drain region between gates
-ISLAND_GAP = 0.27      # diffusion to diffusion
-TRACK = round(VIA2 + 2 * M2_VIA2_ENC_SIDE, 3)   # met2 track
+SD = 0.40                                          # source/drain region between gates
+ISLAND_GAP = 0.27                                  # diffusion to diffusion
+TRACK = round(VIA2 + 2 * M2_VIA2_ENC_SIDE, 3)      # met2 track
 TRACK_PITCH = 0.53
-STUB = round(VIA + 2 * M1_VIA_ENC_SIDE, 3)           # met1 stub
-STUB_END = round(VIA / 2 + M1_VIA_ENC, 3)            # stub end past a via centre
-PAD = 0.33             # poly and li pad around a licon
-GATE_LICON = 0.27      # gate licon above the diffusion edge (licon.14, li.3)
-COLUMN = round(VIA2 + 2 * M3_VIA2_ENC_SIDE, 3)       # met3 column
+TRACK_GAP = 0.30                                   # track ends sharing a slot
+STUB = round(VIA + 2 * M1_VIA_ENC_SIDE, 3)         # met1 stub
+STUB_END = round(VIA / 2 + M1_VIA_ENC, 3)          # stub end past a via centre
+PAD = 0.33                                         # poly and li pad around a licon
+GATE_LICON = 0.27                                  # gate licon above the diffusion (licon.14, li.3)
+COLUMN = round(VIA2 + 2 * M3_VIA2_ENC_SIDE, 3)     # met3 column
 COLUMN_PITCH = 0.70
 BAND_GAP = 0.30
 IMPLANT = 0.125
 NWELL_ENC = 0.18
-TAP_HEIGHT = 0.41
+NWELL_NDIFF = 0.34
+TAP = 0.41                                         # tap bar, licon.7 enclosure
+TAP_SPACE = 0.34                                   # side tap to a track end
+TAP_DIFF = 0.40                                    # side tap to diffusion, implants apart
 
 # Column order west to east: the stage faces the west edge.
 COLUMNS = ["RUN", "CMP", "setx", "X", "topx", "outx", "VSSA",
@@ -39,6 +44,15 @@ def r(value):
     return round(value, 3)
 
 
+def snap(value):
+    return r(round(value / 0.005) * 0.005)
+
+
+def band_size(length, islands):
+    sizes = [len(gates) * (SD + length) + SD for _, _, gates in islands]
+    return sizes, r(sum(sizes) + ISLAND_GAP * (len(islands) - 1))
+
+
 class Latch:
     def __init__(self):
         self.canvas = Canvas("tcc_latch")
@@ -47,202 +61,244 @@ class Latch:
         self.landings = {net: [] for net in COLUMNS}
         self.y = 0.0
         self.pdiff = []
+        self.ndiff_top = 0.0
+        self.west = self.east = None
 
     def box(self, layer, x1, y1, x2, y2):
         self.canvas.box(layer, r(x1), r(y1), r(x2), r(y2))
 
-    # ---- Met2 track with its via2 onto a column ---------------------------------
-    def track(self, net, yc, xs):
-        xs = list(xs)
-        if net in self.column_x:
-            cx = self.column_x[net]
-            xs.append(cx)
-            self.canvas.cuts("via2", r(cx - 0.1), r(yc - 0.1), r(cx + 0.1), r(yc + 0.1))
-            self.landings[net].append(yc)
-        self.box("met2", min(xs) - 0.2, yc - TRACK / 2, max(xs) + 0.2, yc + TRACK / 2)
-
     def via(self, x, yc):
         self.canvas.cuts("via", r(x - 0.075), r(yc - 0.075), r(x + 0.075), r(yc + 0.075))
 
-    # ---- Band of fingers -----------------------------------------------------
-    def band(self, kind, width, length, islands, sd_order, gate_order):
-        """Draws the islands centred on the centre line.
+    # ---- Met2 track with its via2 onto a column ---------------------------------
+    def track(self, net, yc, x1, x2):
+        if net in self.column_x:
+            cx = self.column_x[net]
+            self.canvas.cuts("via2", r(cx - 0.1), r(yc - 0.1), r(cx + 0.1), r(yc + 0.1))
+            self.landings[net].append(r(yc))
+        self.box("met2", x1, yc - TRACK / 2, x2, yc + TRACK / 2)
 
-        islands: (sd_nets, gate_nets) per island, one more sd net than gates.
-        sd_order / gate_order: met2 tracks, top down and bottom up.
-        """
+    def span(self, net, xs):
+        xs = list(xs) + ([self.column_x[net]] if net in self.column_x else [])
+        return (r(min(xs) - 0.2), r(max(xs) + 0.2))
+
+    @staticmethod
+    def slots(spans):
+        """Greedy slot for each track, lowest slot first; tracks in one slot never meet."""
+        ends = []
+        slot = {}
+        for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
+            for k, end in enumerate(ends):
+                if x1 >= end + TRACK_GAP:
+                    ends[k] = x2
+                    slot[net] = k
+                    break
+            else:
+                slot[net] = len(ends)
+                ends.append(x2)
+        return slot
+
+    # ---- Side tap places, symmetric about the centre line ------------------------
+    def sides(self, bands):
+        reach = max([self.centre - self.column_x[COLUMNS[0]] + 0.2 + TAP_SPACE]
+                    + [band_size(length, islands)[1] / 2 + TAP_DIFF for _, length, islands in bands])
+        self.west = snap(self.centre - reach - TAP)
+        self.east = snap(self.centre + reach + TAP)
+
+    # ---- Band of islands -----------------------------------------------------
+    def band(self, kind, length, islands):
+        """islands: (width, sd_nets, gate_nets), one more sd net than gates."""
         pitch = SD + length
-        sizes = [len(gates) * pitch + SD for _, gates in islands]
-        total = sum(sizes) + ISLAND_GAP * (len(islands) - 1)
-        x = r(self.centre - total / 2)
-        x = round(x / 0.005) * 0.005
+        sizes, total = band_size(length, islands)
+        x_first = snap(self.centre - total / 2)
+        wide = max(width for width, _, _ in islands)
+        narrow = min(width for width, _, _ in islands)
 
-        # Tracks: source and drain ones from the diffusion top down
-        sd_track_y = {net: width - TRACK / 2 - i * TRACK_PITCH for i, net in enumerate(sd_order)}
-        sd_bottom = min([0.0] + [y - TRACK / 2 for y in sd_track_y.values()])
-        gate_track_y = {net: width + GATE_LICON - 0.06 + STUB_END + i * TRACK_PITCH
-                        for i, net in enumerate(gate_order)}
-        band_bottom = min(sd_bottom, -0.13 - IMPLANT)
-        y0 = r(self.y - band_bottom)
-        sd_vias = {net: [] for net in sd_order}
-        gate_vias = {net: [] for net in gate_order}
+        # Places of the contacts
+        sd_x, gate_x, regions, gates = {}, {}, [], []
+        x = x_first
+        for (width, sd_nets, gate_nets), size in zip(islands, sizes):
+            for i, net in enumerate(sd_nets):
+                xc = r(x + SD / 2 + i * pitch)
+                sd_x.setdefault(net, []).append(xc)
+                regions.append((net, xc, width))
+            for i, net in enumerate(gate_nets):
+                gx1 = r(x + SD + i * pitch)
+                gate_x.setdefault(net, []).append(r(gx1 + length / 2))
+                gates.append((net, gx1, width))
+            x = r(x + size + ISLAND_GAP)
+
+        # Track slots: a lone region of a net used nowhere else needs none
+        sd_nets = {net: xs for net, xs in sd_x.items() if net in self.column_x or len(xs) > 1}
+        sd_slot = self.slots({net: self.span(net, xs) for net, xs in sd_nets.items()})
+        gate_slot = self.slots({net: self.span(net, xs) for net, xs in gate_x.items()})
+        sd_y = {net: r(narrow - TRACK / 2 - k * TRACK_PITCH) for net, k in sd_slot.items()}
+        row = r(wide + GATE_LICON)
+        gate_y = {net: r(row - 0.06 + STUB_END + k * TRACK_PITCH) for net, k in gate_slot.items()}
+        bottom = min([-0.13 - IMPLANT] + [y - STUB_END for y in sd_y.values()])
+        top = max([row + 0.25] + [y + STUB_END for y in gate_y.values()])
+        y0 = r(self.y - bottom)
+
+        # Diffusion and implant
+        x = x_first
         implant = "nsdm" if kind == "n" else "psdm"
-
-        for (sd_nets, gate_nets), size in zip(islands, sizes):
+        for (width, _, _), size in zip(islands, sizes):
             self.box("diff", x, y0, x + size, y0 + width)
             if kind == "p":
                 self.pdiff.append((x, y0, x + size, y0 + width))
-
-            # Source and drain contacts
-            for i, net in enumerate(sd_nets):
-                xc = x + SD / 2 + i * pitch
-                lx1, lx2 = r(xc - 0.085), r(xc + 0.085)
-                self.canvas.cuts("licon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
-                self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
-                self.box("li", xc - PAD / 2, y0 - 0.02, xc + PAD / 2, y0 + width + 0.02)
-                if net in sd_track_y:
-                    low = min(0.0, sd_track_y[net] - STUB_END)
-                    self.box("met1", xc - STUB / 2, y0 + low, xc + STUB / 2, y0 + width + 0.02)
-                    self.via(xc, y0 + sd_track_y[net])
-                    sd_vias[net].append(xc)
-                else:
-                    self.box("met1", xc - STUB / 2, y0, xc + STUB / 2, y0 + width)
-
-            # Gates and their contacts
-            for i, net in enumerate(gate_nets):
-                gx1 = x + SD + i * pitch
-                gc = gx1 + length / 2
-                ly = y0 + width + GATE_LICON
-                pad = max(PAD, length)
-                self.box("poly", gx1, y0 - 0.13, gx1 + length, ly + 0.17 + 0.08)
-                self.box("poly", gc - pad / 2, ly - 0.08, gc + pad / 2, ly + 0.25)
-                self.canvas.cuts("licon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
-                self.canvas.cuts("mcon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
-                self.box("li", gc - PAD / 2, ly - 0.08, gc + PAD / 2, ly + 0.25)
-                top = y0 + gate_track_y[net] + STUB_END
-                self.box("met1", gc - STUB / 2, ly - 0.06, gc + STUB / 2, max(top, ly + 0.27))
-                self.via(gc, y0 + gate_track_y[net])
-                gate_vias[net].append(gc)
+            else:
+                self.ndiff_top = max(self.ndiff_top, r(y0 + width))
             x = r(x + size + ISLAND_GAP)
+        self.box(implant, x_first - IMPLANT, y0 - IMPLANT, x_first + total + IMPLANT,
+                 y0 + wide + IMPLANT)
+        self.box("npc", x_first, y0 + row - 0.1, x_first + total, y0 + row + 0.27)
 
-        ly = y0 + width + GATE_LICON
-        x1 = r(self.centre - total / 2)
-        self.box("npc", x1, ly - 0.1, x1 + total, ly + 0.27)
-        self.box(implant, x1 - IMPLANT, y0 - IMPLANT, x1 + total + IMPLANT, y0 + width + IMPLANT)
+        # Source and drain contacts
+        for net, xc, width in regions:
+            lx1, lx2 = r(xc - 0.085), r(xc + 0.085)
+            self.canvas.cuts("licon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
+            self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
+            self.box("li", xc - PAD / 2, y0 - 0.02, xc + PAD / 2, y0 + width + 0.02)
+            low = 0.0
+            if net in sd_y:
+                low = min(0.0, sd_y[net] - STUB_END)
+                self.via(xc, y0 + sd_y[net])
+            self.box("met1", xc - STUB / 2, y0 + low, xc + STUB / 2, y0 + width + 0.02)
 
-        for net, xs in sd_vias.items():
-            self.track(net, y0 + sd_track_y[net], xs)
-        for net, xs in gate_vias.items():
-            self.track(net, y0 + gate_track_y[net], xs)
+        # Gates and their contacts
+        for net, gx1, width in gates:
+            gc = r(gx1 + length / 2)
+            ly = y0 + row
+            pad = max(PAD, length)
+            self.box("poly", gx1, y0 - 0.13, gx1 + length, ly + 0.25)
+            self.box("poly", gc - pad / 2, ly - 0.08, gc + pad / 2, ly + 0.25)
+            self.canvas.cuts("licon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
+            self.canvas.cuts("mcon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
+            self.box("li", gc - PAD / 2, ly - 0.08, gc + PAD / 2, ly + 0.25)
+            self.box("met1", gc - STUB / 2, ly - 0.06, gc + STUB / 2,
+                     max(y0 + gate_y[net] + STUB_END, ly + 0.27))
+            self.via(gc, y0 + gate_y[net])
 
-        top = max([width + GATE_LICON + 0.25] + [y + TRACK / 2 for y in gate_track_y.values()])
+        for net, xs in sd_nets.items():
+            self.track(net, y0 + sd_y[net], *self.span(net, xs))
+        for net, xs in gate_x.items():
+            self.track(net, y0 + gate_y[net], *self.span(net, xs))
+
         self.y = r(y0 + top + BAND_GAP)
 
     # ---- Substrate and well ties ---------------------------------------------
-    def tap(self, kind, net):
-        x1 = self.column_x[COLUMNS[0]] - COLUMN / 2
-        x2 = self.column_x[COLUMNS[-1]] + COLUMN / 2
-        y0 = r(self.y + IMPLANT)
-        self.box("tap", x1, y0, x2, y0 + TAP_HEIGHT)
-        self.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y0 - IMPLANT,
-                 x2 + IMPLANT, y0 + TAP_HEIGHT + IMPLANT)
-        cy1, cy2 = r(y0 + 0.12), r(y0 + 0.29)
-        self.canvas.cuts("licon", r(x1 + 0.12), cy1, r(x2 - 0.12), cy2)
-        self.canvas.cuts("mcon", r(x1 + 0.12), cy1, r(x2 - 0.12), cy2)
-        self.box("li", x1 + 0.04, cy1 - 0.08, x2 - 0.04, cy2 + 0.08)
-        yc = y0 + TAP_HEIGHT / 2
-        self.box("met1", x1, yc - TRACK / 2, x2, yc + TRACK / 2)
+    def tap_bar(self, kind, x1, y1, x2, y2):
+        self.box("tap", x1, y1, x2, y2)
+        self.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT,
+                 x2 + IMPLANT, y2 + IMPLANT)
+        self.canvas.cuts("licon", r(x1 + 0.12), r(y1 + 0.12), r(x2 - 0.12), r(y2 - 0.12))
+        self.canvas.cuts("mcon", r(x1 + 0.12), r(y1 + 0.12), r(x2 - 0.12), r(y2 - 0.12))
+        self.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+        self.box("met1", x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+
+    def tap_row(self, kind, net):
+        """A tap across the cell with a via2 onto the supply column."""
+        y1 = r(self.y + IMPLANT)
+        self.tap_bar(kind, self.west, y1, self.east, y1 + TAP)
+        yc = r(y1 + TAP / 2)
         cx = self.column_x[net]
         self.via(cx, yc)
-        self.track(net, yc, [cx])
-        self.y = r(y0 + TAP_HEIGHT + IMPLANT + BAND_GAP)
-        return (x1, y0, x2, y0 + TAP_HEIGHT)
+        self.track(net, yc, cx - 0.2, cx + 0.2)
+        self.y = r(y1 + TAP + IMPLANT + BAND_GAP)
+        return (y1, r(y1 + TAP))
 
-    # ---- Met3 columns, X/Y escapes and labels ---------------------------------
+    def side_taps(self, kind, y1, y2, row_below):
+        """Upright taps that butt onto a tap row; li and met1 run into the row's."""
+        for x1 in (self.west, self.east - TAP):
+            self.tap_bar(kind, x1, y1, x1 + TAP, y2)
+            join = (y1 - 0.1, y1 + 0.1) if row_below else (y2 - 0.1, y2 + 0.1)
+            self.box("li", x1 + 0.04, join[0], x1 + TAP - 0.04, join[1])
+            self.box("met1", x1 + 0.03, join[0], x1 + TAP - 0.03, join[1])
+
+    # ---- Met3 columns and ports -------------------------------------------------
     def columns(self):
         spans = {}
         for net, ys in self.landings.items():
             if not ys:
                 raise RuntimeError(f"column {net} has no landing")
+            spans[net] = (r(min(ys) - 0.2), r(max(ys) + 0.2))
             cx = self.column_x[net]
-            spans[net] = (min(ys) - 0.2, max(ys) + 0.2)
             self.box("met3", cx - COLUMN / 2, spans[net][0], cx + COLUMN / 2, spans[net][1])
         return spans
 
-    def escape(self, net, yc, x_end):
+    def escape(self, net, yc, x_end, edge):
         """Met4 from the west edge to x_end, dropped onto the net's column."""
         cx = self.column_x[net]
         self.canvas.cuts("via3", r(cx - 0.1), r(yc - 0.1), r(cx + 0.1), r(yc + 0.1))
-        self.box("met4", 0.0, yc - 0.17, x_end + 0.2, yc + 0.17)
-        self.canvas.label("met4", net, 0.1, r(yc))
+        self.box("met4", edge, yc - 0.17, x_end + 0.2, yc + 0.17)
+        self.canvas.label("met4", net, r(edge + 0.1), r(yc))
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tcc_latch.gds"
     latch = Latch()
 
-    # ---- NMOS: hold, buffers, stop, cross pair, reset -------------------------
-    ptap_low = latch.tap("p", "VSSA")
-    latch.band("n", 0.84, 0.15,
-               [(["CMP", "stack1", "VSSA", "stack2", "CMPB"], ["setx", "CMPB", "CMP", "sety"])],
-               ["CMP", "VSSA", "CMPB"], ["setx", "CMP", "CMPB", "sety"])
-    latch.band("n", 0.42, 0.15,
-               [(["setx", "VSSA", "sety"], ["outx", "outy"])],
-               ["setx", "VSSA", "sety"], ["outx", "outy"])
-    latch.band("n", 0.84, 0.15,
-               [(["RUN", "VSSA", "RUN"], ["outx", "outy"])],
-               ["RUN", "VSSA"], ["outx", "outy"])
-    latch.band("n", 0.5, 0.15,
-               [(["VSSA", "outx", "VSSA", "outy", "VSSA", "outy", "VSSA", "outx", "VSSA"],
-                 ["outy", "outy", "outx", "outx", "outx", "outx", "outy", "outy"])],
-               ["outx", "VSSA", "outy"], ["outy", "outx"])
-    latch.band("n", 1.0, 0.15,
-               [(["VSSA", "outx", "VSSA", "outy", "VSSA", "outy", "VSSA", "outx", "VSSA"],
-                 ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])],
-               ["outx", "VSSA", "outy"], ["X", "Y"])
-    ptap_high = latch.tap("p", "VSSA")
+    # ---- Bands, bottom up -------------------------------------------------------
+    nmos = [
+        ("n", 0.15, [                                        # reset
+            (1.0, ["VSSA", "outx", "VSSA", "outy", "VSSA", "outy", "VSSA", "outx", "VSSA"],
+             ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])]),
+        ("n", 0.15, [                                        # cross pair
+            (0.5, ["VSSA", "outx", "VSSA", "outy", "VSSA", "outy", "VSSA", "outx", "VSSA"],
+             ["outy", "outy", "outx", "outx", "outx", "outx", "outy", "outy"])]),
+        ("n", 0.15, [                                        # buffers, stop, hold
+            (0.42, ["setx", "VSSA"], ["outx"]),
+            (0.84, ["RUN", "VSSA"], ["outx"]),
+            (0.84, ["CMP", "stack1", "VSSA", "stack2", "CMPB"], ["setx", "CMPB", "CMP", "sety"]),
+            (0.84, ["VSSA", "RUN"], ["outy"]),
+            (0.42, ["VSSA", "sety"], ["outy"])])]
+    pmos = [
+        ("p", 0.15, [                                        # buffers, stop, hold
+            (0.84, ["setx", "VDDA"], ["outx"]),
+            (0.42, ["VDDA", "stacka", "RUN"], ["outx", "outy"]),
+            (0.84, ["VDDA", "CMP", "VDDA", "CMPB", "VDDA"], ["setx", "CMPB", "CMP", "sety"]),
+            (0.42, ["RUN", "stackb", "VDDA"], ["outx", "outy"]),
+            (0.84, ["VDDA", "sety"], ["outy"])]),
+        ("p", 0.15, [                                        # cross pair
+            (1.0, ["topx", "outx", "topx"], ["outy", "outy"]),
+            (1.0, ["topy", "outy", "topy"], ["outx", "outx"]),
+            (1.0, ["topy", "outy", "topy"], ["outx", "outx"]),
+            (1.0, ["topx", "outx", "topx"], ["outy", "outy"])]),
+        ("p", 0.5, [                                         # input
+            (0.5, ["VDDA", "topx", "VDDA", "topy", "VDDA", "topy", "VDDA", "topx", "VDDA"],
+             ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])])]
+    latch.sides(nmos + pmos)
 
-    # ---- PMOS: input, cross pair, stop, buffers, hold -------------------------
-    latch.y = r(latch.y + 0.34)
-    nwell_y1 = latch.y
-    latch.y = r(latch.y + NWELL_ENC - 0.125)
-    ntap_low = latch.tap("n", "VDDA")
-    latch.band("p", 0.5, 0.5,
-               [(["VDDA", "topx", "VDDA", "topy", "VDDA", "topy", "VDDA", "topx", "VDDA"],
-                 ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])],
-               ["topx", "VDDA", "topy"], ["X", "Y"])
-    latch.band("p", 1.0, 0.15,
-               [(["topx", "outx", "topx"], ["outy", "outy"]),
-                (["topy", "outy", "topy"], ["outx", "outx"]),
-                (["topy", "outy", "topy"], ["outx", "outx"]),
-                (["topx", "outx", "topx"], ["outy", "outy"])],
-               ["outx", "topx", "topy", "outy"], ["outy", "outx"])
-    latch.band("p", 0.42, 0.15,
-               [(["VDDA", "stacka", "RUN", "stackb", "VDDA"], ["outx", "outy", "outx", "outy"])],
-               ["RUN", "VDDA"], ["outx", "outy"])
-    latch.band("p", 0.84, 0.15,
-               [(["setx", "VDDA", "sety"], ["outx", "outy"])],
-               ["setx", "VDDA", "sety"], ["outx", "outy"])
-    latch.band("p", 0.84, 0.15,
-               [(["VDDA", "CMP", "VDDA", "CMPB", "VDDA"], ["setx", "CMPB", "CMP", "sety"])],
-               ["CMP", "VDDA", "CMPB"], ["setx", "CMP", "CMPB", "sety"])
-    ntap_high = latch.tap("n", "VDDA")
+    ptap = latch.tap_row("p", "VSSA")
+    for band in nmos:
+        latch.band(*band)
 
-    # ---- N-well over every PMOS band and its ties -----------------------------
-    nwell_y2 = ntap_high[3] + NWELL_ENC
-    xs = [b[0] for b in latch.pdiff + [ntap_low]] + [b[2] for b in latch.pdiff + [ntap_low]]
-    latch.box("nwell", min(xs) - NWELL_ENC, nwell_y1, max(xs) + NWELL_ENC, nwell_y2)
+    # The well edge lies in the metal between the two logic bands
+    nwell_y1 = r(max(latch.y - BAND_GAP / 2, latch.ndiff_top + NWELL_NDIFF))
+    latch.y = max(latch.y, r(nwell_y1 + 0.1))
 
+    for band in pmos:
+        latch.band(*band)
+    ntap = latch.tap_row("n", "VDDA")
+
+    # ---- Side ties and the n-well ---------------------------------------------
+    latch.side_taps("p", ptap[1], r(nwell_y1 - NWELL_NDIFF), True)
+    latch.side_taps("n", r(nwell_y1 + NWELL_ENC), ntap[0], False)
+    edge = r(latch.west - NWELL_ENC)
+    latch.box("nwell", edge, nwell_y1, latch.east + NWELL_ENC, ntap[1] + NWELL_ENC)
+
+    # ---- Columns and ports ----------------------------------------------------
     spans = latch.columns()
 
-    # X and Y leave on met4 of equal length between the reset and input bands
+    # X and Y leave on met4 of equal length, RUN on a met3 stub
     x_end = latch.column_x["Y"]
-    latch.escape("X", r(ptap_high[1] - 0.3), x_end)
-    latch.escape("Y", r(ptap_high[1] + 0.4), x_end)
-
-    for net in ["RUN", "VSSA", "VDDA", "CMP", "CMPB"]:
-        cx = latch.column_x[net]
-        latch.canvas.label("met3", net, cx, r(sum(spans[net]) / 2))
+    latch.escape("X", r(nwell_y1 - 0.6), x_end, edge)
+    latch.escape("Y", r(nwell_y1 + 0.1), x_end, edge)
+    run_y = r(sum(spans["RUN"]) / 2)
+    latch.box("met3", edge, run_y - 0.165, latch.column_x["RUN"], run_y + 0.165)
+    latch.canvas.label("met3", "RUN", r(edge + 0.1), run_y)
+    for net in ["VSSA", "VDDA", "CMP", "CMPB"]:
+        latch.canvas.label("met3", net, latch.column_x[net], r(sum(spans[net]) / 2))
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     latch.canvas.write(out)
