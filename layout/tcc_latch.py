@@ -6,7 +6,7 @@ import os
 import sys
 
 from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
-                    M3_VIA2_ENC_SIDE, VIA, VIA2)
+                    M2_WIDTH, M3_VIA2_ENC_SIDE, VIA, VIA2)
 
 # Every device row is a band of diffusion islands. Source and drain nets run on
 # met2 tracks over and below the diffusion, gate nets on met2 tracks above the
@@ -38,6 +38,9 @@ TAP_DIFF = 0.40                                    # side tap to diffusion, impl
 # Column order west to east: the stage faces the west edge.
 COLUMNS = ["RUN", "CMP", "setx", "X", "topx", "outx", "VSSA",
            "VDDA", "outy", "topy", "Y", "sety", "CMPB"]
+
+MIRROR = {"outx": "outy", "X": "Y", "topx": "topy", "setx": "sety", "CMP": "CMPB"}
+MIRROR.update({b: a for a, b in MIRROR.items()})
 
 
 def r(value):
@@ -71,16 +74,37 @@ class Latch:
         self.canvas.cuts("via", r(x - 0.075), r(yc - 0.075), r(x + 0.075), r(yc + 0.075))
 
     # ---- Met2 track with its via2 onto a column ---------------------------------
-    def track(self, net, yc, x1, x2):
+    def track(self, net, yc, xs, x1, x2):
+        """A thin met2 track from x1 to x2 with pads where vias land."""
+        pads = [(x - STUB_END, x + STUB_END, STUB / 2) for x in xs]
         if net in self.column_x:
             cx = self.column_x[net]
             self.canvas.cuts("via2", r(cx - 0.1), r(yc - 0.1), r(cx + 0.1), r(yc + 0.1))
+            pads.append((cx - 0.185, cx + 0.185, TRACK / 2))
             self.landings[net].append(r(yc))
-        self.box("met2", x1, yc - TRACK / 2, x2, yc + TRACK / 2)
+        pads.sort()
+        for (a1, a2, ah), (b1, b2, bh) in zip(pads, pads[1:]):
+            # pads closer than a notch allows are joined
+            if b1 - a2 < 0.3:
+                self.box("met2", a2 - 0.01, yc - min(ah, bh), b1 + 0.01, yc + min(ah, bh))
+        for p1, p2, half in pads:
+            self.box("met2", p1, yc - half, p2, yc + half)
+        self.box("met2", x1, yc - M2_WIDTH / 2, x2, yc + M2_WIDTH / 2)
 
     def span(self, net, xs):
         xs = list(xs) + ([self.column_x[net]] if net in self.column_x else [])
         return (r(min(xs) - 0.2), r(max(xs) + 0.2))
+
+    def spans(self, nets):
+        """Spans of a band's tracks; each one of a pair also covers its partner's mirror."""
+        spans = {net: self.span(net, xs) for net, xs in nets.items()}
+        even = dict(spans)
+        for net, (x1, x2) in spans.items():
+            partner = MIRROR.get(net)
+            if partner in spans:
+                m1, m2 = spans[partner]
+                even[net] = (min(x1, r(2 * self.centre - m2)), max(x2, r(2 * self.centre - m1)))
+        return even
 
     @staticmethod
     def slots(spans):
@@ -130,8 +154,10 @@ class Latch:
 
         # Track slots: a lone region of a net used nowhere else needs none
         sd_nets = {net: xs for net, xs in sd_x.items() if net in self.column_x or len(xs) > 1}
-        sd_slot = self.slots({net: self.span(net, xs) for net, xs in sd_nets.items()})
-        gate_slot = self.slots({net: self.span(net, xs) for net, xs in gate_x.items()})
+        sd_span = self.spans(sd_nets)
+        gate_span = self.spans(gate_x)
+        sd_slot = self.slots(sd_span)
+        gate_slot = self.slots(gate_span)
         sd_y = {net: r(narrow - TRACK / 2 - k * TRACK_PITCH) for net, k in sd_slot.items()}
         row = r(wide + GATE_LICON)
         gate_y = {net: r(row - 0.06 + STUB_END + k * TRACK_PITCH) for net, k in gate_slot.items()}
@@ -180,9 +206,9 @@ class Latch:
             self.via(gc, y0 + gate_y[net])
 
         for net, xs in sd_nets.items():
-            self.track(net, y0 + sd_y[net], *self.span(net, xs))
+            self.track(net, y0 + sd_y[net], xs, *sd_span[net])
         for net, xs in gate_x.items():
-            self.track(net, y0 + gate_y[net], *self.span(net, xs))
+            self.track(net, y0 + gate_y[net], xs, *gate_span[net])
 
         self.y = r(y0 + top + BAND_GAP)
 
@@ -203,7 +229,7 @@ class Latch:
         yc = r(y1 + TAP / 2)
         cx = self.column_x[net]
         self.via(cx, yc)
-        self.track(net, yc, cx - 0.2, cx + 0.2)
+        self.track(net, yc, [cx], cx - 0.2, cx + 0.2)
         self.y = r(y1 + TAP + IMPLANT + BAND_GAP)
         return (y1, r(y1 + TAP))
 
