@@ -17,6 +17,7 @@ from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
 # ---- Geometry, um --------------------------------------------------------------
 
 SD = 0.40                                          # source/drain region between gates
+SD_PAIRED = 0.29                                   # the same where gates pair up (licon.11)
 ISLAND_GAP = 0.27                                  # diffusion to diffusion
 TRACK = round(VIA2 + 2 * M2_VIA2_ENC_SIDE, 3)      # met2 track
 TRACK_PITCH = 0.53
@@ -36,11 +37,15 @@ TAP_SPACE = 0.34                                   # side tap to a track end
 TAP_DIFF = 0.40                                    # side tap to diffusion, implants apart
 
 # Column order west to east: the stage faces the west edge.
-COLUMNS = ["RUN", "CMP", "setx", "X", "topx", "outx", "VSSA",
-           "VDDA", "outy", "topy", "Y", "sety", "CMPB"]
+COLUMNS = ["RUN", "X", "topx", "outx", "CMP", "setx", "VSSA",
+           "VDDA", "sety", "CMPB", "outy", "topy", "Y"]
 
-MIRROR = {"outx": "outy", "X": "Y", "topx": "topy", "setx": "sety", "CMP": "CMPB"}
+MIRROR = {"outx": "outy", "X": "Y", "topx": "topy"}
 MIRROR.update({b: a for a, b in MIRROR.items()})
+PAIRS = dict(MIRROR, setx="sety", sety="setx", CMP="CMPB", CMPB="CMP", stacka="stackb",
+             stackb="stacka")
+SIDE = {net: ("x" if net in ("outx", "X", "topx", "setx", "CMP", "stacka") else "y")
+        for net in PAIRS}
 
 
 def r(value):
@@ -51,8 +56,8 @@ def snap(value):
     return r(round(value / 0.005) * 0.005)
 
 
-def band_size(length, islands):
-    sizes = [len(gates) * (SD + length) + SD for _, _, gates in islands]
+def band_size(length, islands, sd=SD):
+    sizes = [len(gates) * (sd + length) + sd for _, _, gates in islands]
     return sizes, r(sum(sizes) + ISLAND_GAP * (len(islands) - 1))
 
 
@@ -107,33 +112,63 @@ class Latch:
         return even
 
     @staticmethod
-    def slots(spans):
-        """Greedy slot for each track, lowest slot first; tracks in one slot never meet."""
-        ends = []
-        slot = {}
-        for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
-            for k, end in enumerate(ends):
-                if x1 >= end + TRACK_GAP:
-                    ends[k] = x2
-                    slot[net] = k
-                    break
+    def slots(spans, first_side):
+        """Lowest free slot for each track; a mirror pair goes in together.
+
+        A pair whose spans overlap takes two neighbouring slots, first_side
+        ("x" or "y") the lower one.
+        """
+        groups, seen = [], set()
+        for net in sorted(spans, key=lambda net: spans[net]):
+            partner = PAIRS.get(net)
+            if net in seen:
+                continue
+            if partner in spans:
+                pair = sorted([net, partner], key=lambda n: SIDE[n] != first_side)
+                groups.append(pair)
+                seen.update(pair)
             else:
-                slot[net] = len(ends)
-                ends.append(x2)
+                groups.append([net])
+                seen.add(net)
+
+        used = []                       # per slot, the spans taken
+
+        def free(k, span):
+            taken = used[k] if k < len(used) else []
+            return all(span[0] >= b + TRACK_GAP or span[1] + TRACK_GAP <= a for a, b in taken)
+
+        slot = {}
+        for group in groups:
+            spread = len(group) == 2 and not (
+                spans[group[0]][1] + TRACK_GAP <= spans[group[1]][0]
+                or spans[group[1]][1] + TRACK_GAP <= spans[group[0]][0])
+            k = 0
+            while not all(free(k + (i if spread else 0), spans[net]) for i, net in enumerate(group)):
+                k += 1
+            for i, net in enumerate(group):
+                place = k + (i if spread else 0)
+                while len(used) <= place:
+                    used.append([])
+                used[place].append(spans[net])
+                slot[net] = place
         return slot
 
     # ---- Side tap places, symmetric about the centre line ------------------------
     def sides(self, bands):
         reach = max([self.centre - self.column_x[COLUMNS[0]] + 0.2 + TAP_SPACE]
-                    + [band_size(length, islands)[1] / 2 + TAP_DIFF for _, length, islands in bands])
+                    + [band_size(*band[1:])[1] / 2 + TAP_DIFF for band in bands])
         self.west = snap(self.centre - reach - TAP)
         self.east = snap(self.centre + reach + TAP)
 
     # ---- Band of islands -----------------------------------------------------
-    def band(self, kind, length, islands):
-        """islands: (width, sd_nets, gate_nets), one more sd net than gates."""
-        pitch = SD + length
-        sizes, total = band_size(length, islands)
+    def band(self, kind, length, islands, sd=SD):
+        """islands: (width, sd_nets, gate_nets), one more sd net than gates.
+
+        Two neighbouring gates of one net share a poly bar and one contact
+        above the drain between them, which lets the regions shrink to sd.
+        """
+        pitch = sd + length
+        sizes, total = band_size(length, islands, sd)
         x_first = snap(self.centre - total / 2)
         wide = max(width for width, _, _ in islands)
         narrow = min(width for width, _, _ in islands)
@@ -143,21 +178,26 @@ class Latch:
         x = x_first
         for (width, sd_nets, gate_nets), size in zip(islands, sizes):
             for i, net in enumerate(sd_nets):
-                xc = r(x + SD / 2 + i * pitch)
+                xc = r(x + sd / 2 + i * pitch)
                 sd_x.setdefault(net, []).append(xc)
                 regions.append((net, xc, width))
-            for i, net in enumerate(gate_nets):
-                gx1 = r(x + SD + i * pitch)
-                gate_x.setdefault(net, []).append(r(gx1 + length / 2))
-                gates.append((net, gx1, width))
+            i = 0
+            while i < len(gate_nets):
+                net = gate_nets[i]
+                gx1 = r(x + sd + i * pitch)
+                count = 2 if gate_nets[i + 1:i + 2] == [net] else 1
+                gx2 = r(gx1 + (count - 1) * pitch + length)
+                gate_x.setdefault(net, []).append(r((gx1 + gx2) / 2))
+                gates.append((net, gx1, gx2, count))
+                i += count
             x = r(x + size + ISLAND_GAP)
 
         # Track slots: a lone region of a net used nowhere else needs none
         sd_nets = {net: xs for net, xs in sd_x.items() if net in self.column_x or len(xs) > 1}
         sd_span = self.spans(sd_nets)
         gate_span = self.spans(gate_x)
-        sd_slot = self.slots(sd_span)
-        gate_slot = self.slots(gate_span)
+        sd_slot = self.slots(sd_span, "x")
+        gate_slot = self.slots(gate_span, "y")
         sd_y = {net: r(narrow - TRACK / 2 - k * TRACK_PITCH) for net, k in sd_slot.items()}
         row = r(wide + GATE_LICON)
         gate_y = {net: r(row - 0.06 + STUB_END + k * TRACK_PITCH) for net, k in gate_slot.items()}
@@ -184,7 +224,7 @@ class Latch:
             lx1, lx2 = r(xc - 0.085), r(xc + 0.085)
             self.canvas.cuts("licon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
             self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
-            self.box("li", xc - PAD / 2, y0 - 0.02, xc + PAD / 2, y0 + width + 0.02)
+            self.box("li", lx1, y0 - 0.02, lx2, y0 + width + 0.02)
             low = 0.0
             if net in sd_y:
                 low = min(0.0, sd_y[net] - STUB_END)
@@ -192,12 +232,13 @@ class Latch:
             self.box("met1", xc - STUB / 2, y0 + low, xc + STUB / 2, y0 + width + 0.02)
 
         # Gates and their contacts
-        for net, gx1, width in gates:
-            gc = r(gx1 + length / 2)
-            ly = y0 + row
-            pad = max(PAD, length)
-            self.box("poly", gx1, y0 - 0.13, gx1 + length, ly + 0.25)
-            self.box("poly", gc - pad / 2, ly - 0.08, gc + pad / 2, ly + 0.25)
+        ly = y0 + row
+        for net, gx1, gx2, count in gates:
+            gc = r((gx1 + gx2) / 2)
+            for k in range(count):
+                self.box("poly", gx1 + k * pitch, y0 - 0.13, gx1 + k * pitch + length, ly + 0.25)
+            half = max(PAD, gx2 - gx1) / 2
+            self.box("poly", gc - half, ly - 0.08, gc + half, ly + 0.25)
             self.canvas.cuts("licon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
             self.canvas.cuts("mcon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
             self.box("li", gc - PAD / 2, ly - 0.08, gc + PAD / 2, ly + 0.25)
@@ -268,31 +309,31 @@ def main():
     nmos = [
         ("n", 0.15, [                                        # reset
             (1.0, ["VSSA", "outx", "VSSA", "outy", "VSSA", "outy", "VSSA", "outx", "VSSA"],
-             ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])]),
+             ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])], SD_PAIRED),
         ("n", 0.15, [                                        # cross pair
             (0.5, ["VSSA", "outx", "VSSA", "outy", "VSSA", "outy", "VSSA", "outx", "VSSA"],
-             ["outy", "outy", "outx", "outx", "outx", "outx", "outy", "outy"])]),
+             ["outy", "outy", "outx", "outx", "outx", "outx", "outy", "outy"])], SD_PAIRED),
         ("n", 0.15, [                                        # buffers, stop, hold
-            (0.42, ["setx", "VSSA"], ["outx"]),
             (0.84, ["RUN", "VSSA"], ["outx"]),
+            (0.42, ["VSSA", "setx"], ["outx"]),
             (0.84, ["CMP", "stack1", "VSSA", "stack2", "CMPB"], ["setx", "CMPB", "CMP", "sety"]),
-            (0.84, ["VSSA", "RUN"], ["outy"]),
-            (0.42, ["VSSA", "sety"], ["outy"])])]
+            (0.42, ["sety", "VSSA"], ["outy"]),
+            (0.84, ["VSSA", "RUN"], ["outy"])])]
     pmos = [
         ("p", 0.15, [                                        # buffers, stop, hold
-            (0.84, ["setx", "VDDA"], ["outx"]),
-            (0.42, ["VDDA", "stacka", "RUN"], ["outx", "outy"]),
+            (0.42, ["RUN", "stacka", "VDDA"], ["outy", "outx"]),
+            (0.84, ["VDDA", "setx"], ["outx"]),
             (0.84, ["VDDA", "CMP", "VDDA", "CMPB", "VDDA"], ["setx", "CMPB", "CMP", "sety"]),
-            (0.42, ["RUN", "stackb", "VDDA"], ["outx", "outy"]),
-            (0.84, ["VDDA", "sety"], ["outy"])]),
+            (0.84, ["sety", "VDDA"], ["outy"]),
+            (0.42, ["VDDA", "stackb", "RUN"], ["outy", "outx"])]),
         ("p", 0.15, [                                        # cross pair
             (1.0, ["topx", "outx", "topx"], ["outy", "outy"]),
             (1.0, ["topy", "outy", "topy"], ["outx", "outx"]),
             (1.0, ["topy", "outy", "topy"], ["outx", "outx"]),
-            (1.0, ["topx", "outx", "topx"], ["outy", "outy"])]),
+            (1.0, ["topx", "outx", "topx"], ["outy", "outy"])], SD_PAIRED),
         ("p", 0.5, [                                         # input
             (0.5, ["VDDA", "topx", "VDDA", "topy", "VDDA", "topy", "VDDA", "topx", "VDDA"],
-             ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])])]
+             ["X", "X", "Y", "Y", "Y", "Y", "X", "X"])], SD_PAIRED)]
     latch.sides(nmos + pmos)
 
     ptap = latch.tap_row("p", "VSSA")
