@@ -40,10 +40,9 @@ TAP_DIFF = 0.40                                    # side tap to diffusion, impl
 COLUMNS = ["RUN", "X", "topx", "outx", "CMP", "setx", "VSSA",
            "VDDA", "sety", "CMPB", "outy", "topy", "Y"]
 
-MIRROR = {"outx": "outy", "X": "Y", "topx": "topy"}
-MIRROR.update({b: a for a, b in MIRROR.items()})
-PAIRS = dict(MIRROR, setx="sety", sety="setx", CMP="CMPB", CMPB="CMP", stacka="stackb",
-             stackb="stacka")
+PAIRS = {"outx": "outy", "X": "Y", "topx": "topy", "setx": "sety", "CMP": "CMPB",
+         "stacka": "stackb"}
+PAIRS.update({b: a for a, b in PAIRS.items()})
 SIDE = {net: ("x" if net in ("outx", "X", "topx", "setx", "CMP", "stacka") else "y")
         for net in PAIRS}
 
@@ -100,23 +99,12 @@ class Latch:
         xs = list(xs) + ([self.column_x[net]] if net in self.column_x else [])
         return (r(min(xs) - 0.2), r(max(xs) + 0.2))
 
-    def spans(self, nets):
-        """Spans of a band's tracks; each one of a pair also covers its partner's mirror."""
-        spans = {net: self.span(net, xs) for net, xs in nets.items()}
-        even = dict(spans)
-        for net, (x1, x2) in spans.items():
-            partner = MIRROR.get(net)
-            if partner in spans:
-                m1, m2 = spans[partner]
-                even[net] = (min(x1, r(2 * self.centre - m2)), max(x2, r(2 * self.centre - m1)))
-        return even
-
     @staticmethod
     def slots(spans, first_side):
         """Lowest free slot for each track; a mirror pair goes in together.
 
-        A pair whose spans overlap takes two neighbouring slots, first_side
-        ("x" or "y") the lower one.
+        A pair whose spans overlap takes slots k and k + 2, first_side ("x" or
+        "y") the lower one, because neighbouring tracks of a pair couple.
         """
         groups, seen = [], set()
         for net in sorted(spans, key=lambda net: spans[net]):
@@ -143,10 +131,11 @@ class Latch:
                 spans[group[0]][1] + TRACK_GAP <= spans[group[1]][0]
                 or spans[group[1]][1] + TRACK_GAP <= spans[group[0]][0])
             k = 0
-            while not all(free(k + (i if spread else 0), spans[net]) for i, net in enumerate(group)):
+            while not all(free(k + (2 * i if spread else 0), spans[net])
+                          for i, net in enumerate(group)):
                 k += 1
             for i, net in enumerate(group):
-                place = k + (i if spread else 0)
+                place = k + (2 * i if spread else 0)
                 while len(used) <= place:
                     used.append([])
                 used[place].append(spans[net])
@@ -194,8 +183,8 @@ class Latch:
 
         # Track slots: a lone region of a net used nowhere else needs none
         sd_nets = {net: xs for net, xs in sd_x.items() if net in self.column_x or len(xs) > 1}
-        sd_span = self.spans(sd_nets)
-        gate_span = self.spans(gate_x)
+        sd_span = {net: self.span(net, xs) for net, xs in sd_nets.items()}
+        gate_span = {net: self.span(net, xs) for net, xs in gate_x.items()}
         sd_slot = self.slots(sd_span, "x")
         gate_slot = self.slots(gate_span, "y")
         sd_y = {net: r(narrow - TRACK / 2 - k * TRACK_PITCH) for net, k in sd_slot.items()}
@@ -219,17 +208,17 @@ class Latch:
                  y0 + wide + IMPLANT)
         self.box("npc", x_first, y0 + row - 0.1, x_first + total, y0 + row + 0.27)
 
-        # Source and drain contacts
+        # Source and drain contacts: li up the region, one mcon at its foot
         for net, xc, width in regions:
             lx1, lx2 = r(xc - 0.085), r(xc + 0.085)
             self.canvas.cuts("licon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
-            self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
             self.box("li", lx1, y0 - 0.02, lx2, y0 + width + 0.02)
-            low = 0.0
-            if net in sd_y:
-                low = min(0.0, sd_y[net] - STUB_END)
-                self.via(xc, y0 + sd_y[net])
-            self.box("met1", xc - STUB / 2, y0 + low, xc + STUB / 2, y0 + width + 0.02)
+            if net not in sd_y:
+                continue
+            self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + 0.23))
+            self.via(xc, y0 + sd_y[net])
+            self.box("met1", xc - STUB / 2, y0 + min(0.0, sd_y[net] - STUB_END),
+                     xc + STUB / 2, y0 + max(0.29, sd_y[net] + STUB_END))
 
         # Gates and their contacts
         ly = y0 + row
