@@ -40,8 +40,7 @@ TAP_DIFF = 0.40                                    # side tap to diffusion, impl
 COLUMNS = ["RUN", "X", "topx", "outx", "CMP", "setx", "VSSA",
            "VDDA", "sety", "CMPB", "outy", "topy", "Y"]
 
-PAIRS = {"outx": "outy", "X": "Y", "topx": "topy", "setx": "sety", "CMP": "CMPB",
-         "stacka": "stackb"}
+PAIRS = {"setx": "sety", "CMP": "CMPB", "stacka": "stackb"}
 PAIRS.update({b: a for a, b in PAIRS.items()})
 SIDE = {net: ("x" if net in ("outx", "X", "topx", "setx", "CMP", "stacka") else "y")
         for net in PAIRS}
