@@ -18,6 +18,7 @@ from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
 
 SD = 0.40                                          # source/drain region between gates
 SD_PAIRED = 0.29                                   # the same where gates pair up (licon.11)
+SD_END = 0.29                                      # island ends, which carry no gate pad
 ISLAND_GAP = 0.27                                  # diffusion to diffusion
 TRACK = round(VIA2 + 2 * M2_VIA2_ENC_SIDE, 3)      # met2 track
 TRACK_PITCH = 0.53
@@ -55,7 +56,7 @@ def snap(value):
 
 
 def band_size(length, islands, sd=SD):
-    sizes = [len(gates) * (sd + length) + sd for _, _, gates in islands]
+    sizes = [2 * SD_END + len(gates) * length + (len(gates) - 1) * sd for _, _, gates in islands]
     return sizes, r(sum(sizes) + ISLAND_GAP * (len(islands) - 1))
 
 
@@ -166,13 +167,18 @@ class Latch:
         x = x_first
         for (width, sd_nets, gate_nets), size in zip(islands, sizes):
             for i, net in enumerate(sd_nets):
-                xc = r(x + sd / 2 + i * pitch)
+                if i == 0:
+                    xc = r(x + SD_END / 2)
+                elif i == len(sd_nets) - 1:
+                    xc = r(x + size - SD_END / 2)
+                else:
+                    xc = r(x + SD_END + (i - 1) * pitch + length + sd / 2)
                 sd_x.setdefault(net, []).append(xc)
                 regions.append((net, xc, width))
             i = 0
             while i < len(gate_nets):
                 net = gate_nets[i]
-                gx1 = r(x + sd + i * pitch)
+                gx1 = r(x + SD_END + i * pitch)
                 count = 2 if gate_nets[i + 1:i + 2] == [net] else 1
                 gx2 = r(gx1 + (count - 1) * pitch + length)
                 gate_x.setdefault(net, []).append(r((gx1 + gx2) / 2))
