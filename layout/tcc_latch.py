@@ -213,17 +213,24 @@ class Latch:
                  y0 + wide + IMPLANT)
         self.box("npc", x_first, y0 + row - 0.1, x_first + total, y0 + row + 0.27)
 
-        # Source and drain contacts: li up the region, one mcon at its foot
+        # Source and drain contacts: li up the region, one mcon under the track
+        # where the track crosses the diffusion, else at its foot, so that a
+        # stub runs under as few other tracks as it can
         for net, xc, width in regions:
             lx1, lx2 = r(xc - 0.085), r(xc + 0.085)
             self.canvas.cuts("licon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
             self.box("li", lx1, y0 - 0.02, lx2, y0 + width + 0.02)
             if net not in sd_y:
                 continue
-            self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + 0.23))
-            self.via(xc, y0 + sd_y[net])
-            self.box("met1", xc - STUB / 2, y0 + min(0.0, sd_y[net] - STUB_END),
-                     xc + STUB / 2, y0 + max(0.29, sd_y[net] + STUB_END))
+            yt = sd_y[net]
+            self.via(xc, y0 + yt)
+            if 0.145 <= yt <= width - 0.145:
+                self.canvas.cuts("mcon", lx1, r(y0 + yt - 0.085), lx2, r(y0 + yt + 0.085))
+                self.box("met1", xc - STUB / 2, y0 + yt - STUB_END, xc + STUB / 2, y0 + yt + STUB_END)
+            else:
+                self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + 0.23))
+                self.box("met1", xc - STUB / 2, y0 + min(0.0, yt - STUB_END),
+                         xc + STUB / 2, y0 + max(0.29, yt + STUB_END))
 
         # Gates and their contacts
         ly = y0 + row
