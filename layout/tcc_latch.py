@@ -360,8 +360,11 @@ def main():
 
     # X and Y leave on met4 of equal length, RUN on a met3 stub
     x_end = latch.column_x["Y"]
-    latch.escape("X", r(nwell_y1 - 0.6), x_end, edge)
-    latch.escape("Y", r(nwell_y1 + 0.1), x_end, edge)
+    # The X and Y escapes cross the columns near the top, above the outx and
+    # outy columns, to keep them off the latch outputs.
+    escape_y = r(min(spans["X"][1], spans["Y"][1]) - 0.4)
+    latch.escape("X", escape_y, x_end, edge)
+    latch.escape("Y", r(escape_y - 0.7), x_end, edge)
     run_y = r(sum(spans["RUN"]) / 2)
     latch.box("met3", edge, run_y - 0.165, latch.column_x["RUN"], run_y + 0.165)
     latch.canvas.label("met3", "RUN", r(edge + 0.1), run_y)
