@@ -23,7 +23,8 @@ ISLAND_GAP = 0.27                                  # diffusion to diffusion
 TRACK = round(VIA2 + 2 * M2_VIA2_ENC_SIDE, 3)      # met2 track
 TRACK_PITCH = 0.53
 TRACK_GAP = 0.30                                   # track ends sharing a slot
-STUB = round(VIA + 2 * M1_VIA_ENC_SIDE, 3)         # met1 stub
+STUB = round(VIA + 2 * M1_VIA_ENC_SIDE, 3)         # met1 at a via
+STUB_BODY = 0.23                                   # met1 stub elsewhere, m1.5 along it
 STUB_END = round(VIA / 2 + M1_VIA_ENC, 3)          # stub end past a via centre
 PAD = 0.33                                         # poly and li pad around a licon
 GATE_LICON = 0.27                                  # gate licon above the diffusion (licon.14, li.3)
@@ -76,6 +77,7 @@ class Latch:
 
     def via(self, x, yc):
         self.canvas.cuts("via", r(x - 0.075), r(yc - 0.075), r(x + 0.075), r(yc + 0.075))
+        self.box("met1", x - STUB / 2, yc - STUB_END, x + STUB / 2, yc + STUB_END)
 
     # ---- Met2 track with its via2 onto a column ---------------------------------
     def track(self, net, yc, xs, x1, x2):
@@ -229,21 +231,21 @@ class Latch:
                 self.box("met1", xc - STUB / 2, y0 + yt - STUB_END, xc + STUB / 2, y0 + yt + STUB_END)
             else:
                 self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + 0.23))
-                self.box("met1", xc - STUB / 2, y0 + min(0.0, yt - STUB_END),
-                         xc + STUB / 2, y0 + max(0.29, yt + STUB_END))
+                self.box("met1", xc - STUB_BODY / 2, y0 + min(0.0, yt - STUB_END),
+                         xc + STUB_BODY / 2, y0 + max(0.29, yt + STUB_END))
 
         # Gates and their contacts
         ly = y0 + row
         for net, gx1, gx2, count in gates:
             gc = r((gx1 + gx2) / 2)
             for k in range(count):
-                self.box("poly", gx1 + k * pitch, y0 - 0.13, gx1 + k * pitch + length, ly + 0.25)
+                self.box("poly", gx1 + k * pitch, y0 - 0.13, gx1 + k * pitch + length, ly + 0.22)
             half = max(PAD, gx2 - gx1) / 2
-            self.box("poly", gc - half, ly - 0.08, gc + half, ly + 0.25)
+            self.box("poly", gc - half, ly - 0.05, gc + half, ly + 0.22)
             self.canvas.cuts("licon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
             self.canvas.cuts("mcon", r(gc - 0.085), r(ly), r(gc + 0.085), r(ly + 0.17))
-            self.box("li", gc - PAD / 2, ly - 0.08, gc + PAD / 2, ly + 0.25)
-            self.box("met1", gc - STUB / 2, ly - 0.06, gc + STUB / 2,
+            self.box("li", gc - 0.085, ly - 0.08, gc + 0.085, ly + 0.25)
+            self.box("met1", gc - STUB_BODY / 2, ly - 0.06, gc + STUB_BODY / 2,
                      max(y0 + gate_y[net] + STUB_END, ly + 0.27))
             self.via(gc, y0 + gate_y[net])
 
