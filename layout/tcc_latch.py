@@ -9,10 +9,12 @@ from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
                     M2_WIDTH, M3_VIA2_ENC_SIDE, VIA, VIA2)
 
 # Every device row is a band of diffusion islands. Source and drain nets run on
-# met2 tracks over and below the diffusion, gate nets on met2 tracks above the
-# poly contacts, and nets shared between bands on met3 columns. Every band is
-# mirror symmetric about the centre line with outx/outy, X/Y, setx/sety and
-# CMP/CMPB swapped, and so are the columns.
+# thin met2 tracks over and below the diffusion, gate nets on met2 tracks above
+# the poly contacts, and nets shared between bands on met3 columns. The bands
+# and the columns are mirror symmetric about the centre line with outx/outy,
+# X/Y, topx/topy, setx/sety and CMP/CMPB swapped. Wire capacitance on outx and
+# outy costs the most decision time, so tracks are kept short and are not
+# stretched to mirror lengths.
 
 # ---- Geometry, um --------------------------------------------------------------
 
@@ -26,7 +28,7 @@ TRACK_GAP = 0.30                                   # track ends sharing a slot
 STUB = round(VIA + 2 * M1_VIA_ENC_SIDE, 3)         # met1 at a via
 STUB_BODY = 0.23                                   # met1 stub elsewhere, m1.5 along it
 STUB_END = round(VIA / 2 + M1_VIA_ENC, 3)          # stub end past a via centre
-PAD = 0.33                                         # poly and li pad around a licon
+PAD = 0.33                                         # poly pad along a gate licon
 GATE_LICON = 0.27                                  # gate licon above the diffusion (licon.14, li.3)
 COLUMN = round(VIA2 + 2 * M3_VIA2_ENC_SIDE, 3)     # met3 column
 COLUMN_PITCH = 0.70
@@ -44,8 +46,7 @@ COLUMNS = ["RUN", "X", "topx", "outx", "CMP", "setx", "VSSA",
 
 PAIRS = {"setx": "sety", "CMP": "CMPB", "stacka": "stackb"}
 PAIRS.update({b: a for a, b in PAIRS.items()})
-SIDE = {net: ("x" if net in ("outx", "X", "topx", "setx", "CMP", "stacka") else "y")
-        for net in PAIRS}
+SIDE = {net: ("x" if net in ("setx", "CMP", "stacka") else "y") for net in PAIRS}
 
 
 def r(value):
@@ -68,7 +69,6 @@ class Latch:
         self.centre = r((self.column_x["VSSA"] + self.column_x["VDDA"]) / 2)
         self.landings = {net: [] for net in COLUMNS}
         self.y = 0.0
-        self.pdiff = []
         self.ndiff_top = 0.0
         self.west = self.east = None
 
@@ -206,18 +206,16 @@ class Latch:
         implant = "nsdm" if kind == "n" else "psdm"
         for (width, _, _), size in zip(islands, sizes):
             self.box("diff", x, y0, x + size, y0 + width)
-            if kind == "p":
-                self.pdiff.append((x, y0, x + size, y0 + width))
-            else:
+            if kind == "n":
                 self.ndiff_top = max(self.ndiff_top, r(y0 + width))
             x = r(x + size + ISLAND_GAP)
         self.box(implant, x_first - IMPLANT, y0 - IMPLANT, x_first + total + IMPLANT,
                  y0 + wide + IMPLANT)
         self.box("npc", x_first, y0 + row - 0.1, x_first + total, y0 + row + 0.27)
 
-        # Source and drain contacts: li up the region, one mcon under the track
-        # where the track crosses the diffusion, else at its foot, so that a
-        # stub runs under as few other tracks as it can
+        # Source and drain contacts: li up the region and one mcon, under the
+        # track where the track crosses the diffusion, else at its foot, so that
+        # a stub runs under as few other tracks as it can
         for net, xc, width in regions:
             lx1, lx2 = r(xc - 0.085), r(xc + 0.085)
             self.canvas.cuts("licon", lx1, r(y0 + 0.06), lx2, r(y0 + width - 0.06))
@@ -228,7 +226,6 @@ class Latch:
             self.via(xc, y0 + yt)
             if 0.145 <= yt <= width - 0.145:
                 self.canvas.cuts("mcon", lx1, r(y0 + yt - 0.085), lx2, r(y0 + yt + 0.085))
-                self.box("met1", xc - STUB / 2, y0 + yt - STUB_END, xc + STUB / 2, y0 + yt + STUB_END)
             else:
                 self.canvas.cuts("mcon", lx1, r(y0 + 0.06), lx2, r(y0 + 0.23))
                 self.box("met1", xc - STUB_BODY / 2, y0 + min(0.0, yt - STUB_END),
@@ -360,10 +357,9 @@ def main():
     # ---- Columns and ports ----------------------------------------------------
     spans = latch.columns()
 
-    # X and Y leave on met4 of equal length, RUN on a met3 stub
+    # X and Y leave on met4 of equal length near the top of their columns,
+    # above the outx and outy columns; RUN leaves on a met3 stub
     x_end = latch.column_x["Y"]
-    # The X and Y escapes cross the columns near the top, above the outx and
-    # outy columns, to keep them off the latch outputs.
     escape_y = r(min(spans["X"][1], spans["Y"][1]) - 0.4)
     latch.escape("X", escape_y, x_end, edge)
     latch.escape("Y", r(escape_y - 0.7), x_end, edge)
