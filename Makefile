@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN   := sampler tcc_stage
+DRAWN   := sampler tcc_stage tcc_latch
 
 .PHONY: all build rtl generated layout plots converter test pytest signoff crossings clean
 

@@ -983,3 +983,61 @@ Fix
    ff, ``sampler_sfdr`` 100.4, 101.8 and 101.5 dB, and ``hold_droop`` rose
    from about 0.10 to 0.13 LSB (0.145 at ff, limit 0.25). Each figure is from
    one ``signoff sim`` run of its bench at that corner.
+
+7.9 Implant and tap rules in the latch rows
+-------------------------------------------
+
+Failed
+   The first ``tcc_latch`` layouts failed psdm.1 between the PMOS cross-pair
+   islands, and licon.1, ct.1, difftap.3 and the n-well spacing of a p-tap at
+   the side taps.
+
+Cause
+   One implant box per island left 0.27 um gaps between them. The side taps
+   overlapped the tap rows, so their cut arrays were drawn twice, and one side
+   tap sat under the widest PMOS row's implant.
+
+Fix
+   One implant box per row. The side taps butt onto the tap rows through li
+   and met1 and sit 0.40 um outside the widest row.
+
+7.10 Via enclosure on short metal stubs
+---------------------------------------
+
+Failed
+   m1.6 and via.5a after the latch's met1 stubs were narrowed to 0.26 um, and
+   m2.2 notches on its 0.14 um tracks.
+
+Cause
+   via.5a needs 0.085 um on the two ends along a stub, and the gate stub was
+   0.30 um long. Via pads sat closer than 0.3 um to a via2 pad on the same
+   track.
+
+Fix
+   Each stub ends 0.16 um past its via centre. Pads closer than 0.3 um are
+   joined at full width. Four narrower enclosures on the short sides of a via
+   (via.4a, m2.4, via2.4, m3.4) were added to ``layout/sky130.py``.
+
+7.11 Latch decisions slowed by the output wiring
+------------------------------------------------
+
+Failed
+   With the first drawn latch extracted (stage on its schematic), the
+   decision at ss, 1.62 V, -40 C took 11.07 ns in ``tcc_threshold`` through
+   ``signoff/tcc_latch.toml``, against 8.82 ns on the schematic and a 10 ns
+   limit.
+
+Cause
+   outx and outy carried 18 fF of wiring, 6.6 fF of it between them on
+   neighbouring columns, and the CMP and setx columns ran the full height of
+   the cell. Each fF on outx costs about 0.11 ns at ss, and the latch with
+   no wiring capacitance decides in about 8.3 ns.
+
+Fix
+   The logic rows moved next to the well edge and the outx and outy columns
+   apart, tracks thinned to 0.14 um, neighbouring gates of one net share a
+   contact over a 0.29 um drain, one mcon a drain, and the X and Y escapes
+   run above the output columns. The decision fell to 9.96 ns at ss nominal
+   (extracted latch, schematic stage), but 11 of 30 mismatch samples at ss
+   still took 9.71 to 10.31 ns. Mirroring the track lengths evened the loads
+   of outx and outy (11.8 and 12.4 fF) but cost 0.1 ns and was not kept.
