@@ -19,8 +19,8 @@ FINGER_W, FINGER_L = 1.0, 1.68      # gate area of 0.84/2 um, so about 140 fF on
 TAIL_W, TAIL_L = 4, 0.15            # CKC switch, short so the clock carries little gate
 LIMIT_W, LIMIT_L = 6, 1.5           # sets the integrating current
 STOP_W, STOP_L = 4, 0.3
-CROSS_W, CROSS_L = 2.6, 0.5         # worst gain 6.2 at tt and 5.6 at ss
-NODE_CAP_SIDE = 8.2                 # um, MIM on X and on Y; holds stage and latch near 35 uW at tt
+CROSS_W, CROSS_L = 6.0, 0.5         # worst gain 6.2 at tt and 5.6 at ss
+NODE_CAP_SIDE = 5.5                 # um, MIM on X and on Y; with the drawn wiring, about the 141 fF of 8.2 um
 SWITCH_W_PER_FINGER = 0.3
 
 

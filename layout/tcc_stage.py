@@ -38,7 +38,7 @@ ROW_GAP     = 0.3      # last track to the next row's diffusion
 CHANNEL_GAP = 0.2      # highest pad to the first track
 
 UNIT_W, UNIT_L = 1.0, 1.68
-NODE_CAP = 8.2
+NODE_CAP = 5.5
 
 
 def snap(value):
@@ -288,23 +288,26 @@ def array_map():
     return slots
 
 
-ARRAY_SLOTS = 13     # channel of the fullest unit row; every unit row gets it
-
 # Track and lane orders. A branch drain is switched onto X or onto Y by its
-# THR bit, so two drain wires side by side become X-Y coupling in some codes:
-# every drain wire has a quiet net or an empty track on either side. An
-# adjacent 20 fF pair took the worst stage gain from 6.2 to 4.4 at tt.
+# THR bit, so two drain wires side by side become X-Y coupling in some codes.
+# Only 1h and 0h (and 1l and 0l) share a side in both THR 000 and THR 100, so
+# they alone are neighbours. Every other drain wire has a quiet net beside it.
 SPACER = "_"
-ARRAY_ORDER = ["TOPP", "X", "VSSA", "Y", "TOPN", "drain2h", "VRH", "drain0h", SPACER,
-               "drain1h", "tail", "drain1l", SPACER, "drain0l", "VRL", "drain2l"]
+INPUT_ORDER = ["tail", "TOPP", "TOPN", SPACER, "X", SPACER, "VSSA", SPACER, "Y"]
+BRANCH_ORDER = ["drain2h", "VSSA", "drain2l", "VRH", "drain0h", "drain1h", "tail", "drain1l",
+                "drain0l", "VRL"]
+ARRAY_SLOTS = 10     # channel of the fullest unit row; every unit row gets it
 
-ORDER = ["THR2", "THR1", "THR0", "drain1h", "thr1b", "drain0h", "thr0b", "drain2h", "thr2b",
-         "X", "VSSA", "VDDA", "Y", "thr2t", "drain2l", "thr0t", "drain0l", "thr1t",
-         "drain1l", "runb", "RUN", "CKC", "cross", "tail", "limit", "stop"]
+# X and Y take the lowest periphery tracks, so their straps stay short and
+# pass beside no other net's strap for long.
+ORDER = ["X", "VSSA", "VDDA", "Y", "thr1b", "drain1h", "drain0h", "thr0b", "drain2h", "thr2b",
+         "THR2", "THR1", "THR0", "thr2t", "drain2l", "thr0t", "drain0l", "drain1l", "thr1t",
+         "runb", "RUN", "CKC", "cross", "tail", "limit", "stop"]
 
-RIGHT_LANES = ["tail", SPACER, "drain1h", "thr1b", "drain0h", "thr0b", "drain2h", "thr2b",
-               "X", "VSSA", "Y", "thr2t", "drain2l", "thr0t", "drain0l", "thr1t", "drain1l",
-               SPACER, "runb", "CKC", "VDDA", "THR2", "THR1", "THR0", "RUN", "VSSA"]
+# VSSA lanes shield the drain lanes of the array height from X, Y and each other.
+RIGHT_LANES = ["tail", SPACER, "drain1h", "drain0h", "thr1b", "thr0b", "VSSA", "drain2h", "thr2b",
+               "VSSA", "X", "VSSA", "Y", "VSSA", "thr2t", "drain2l", "VSSA", "thr0t", "thr1t",
+               "drain0l", "drain1l", SPACER, "runb", "CKC", "VDDA", "THR2", "THR1", "THR0", "RUN", "VSSA"]
 LEFT_LANES = ["TOPP", "TOPN", "VRH", "VRL"]
 
 
@@ -330,7 +333,7 @@ def periphery():
              + inverters_n + switches + [tap("n", "VSSA")])
     p_row = ([tap("p", "VDDA"), strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"])] + inverters_p
              + [strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"]),
-                strip("p", 1.3, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
+                strip("p", 3.0, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
                 strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
                 strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
                 tap("p", "VDDA")])
@@ -381,7 +384,8 @@ def build(path):
             group = slots.get((i, j))
             return unit(*group) if group else dummy()
         unit_rows.append(len(lay.rows))
-        y = lay.draw_row(f"array{j:+d}", "n", array_items(fill), x0, y, ARRAY_ORDER, ARRAY_SLOTS)
+        order = INPUT_ORDER if abs(j) == 2 else BRANCH_ORDER
+        y = lay.draw_row(f"array{j:+d}", "n", array_items(fill), x0, y, order, ARRAY_SLOTS)
     y = lay.draw_row("dummy_top", "n", edge, x0, y, ["VSSA"])
 
     # equal row pitch in the array, so the index centroid is the drawn one
