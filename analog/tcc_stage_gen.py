@@ -19,8 +19,8 @@ FINGER_W, FINGER_L = 1.0, 1.68      # gate area of 0.84/2 um, so about 140 fF on
 TAIL_W, TAIL_L = 4, 0.15            # CKC switch, short so the clock carries little gate
 LIMIT_W, LIMIT_L = 6, 1.5           # sets the integrating current
 STOP_W, STOP_L = 4, 0.3
-CROSS_W, CROSS_L = 6.0, 0.5         # worst gain 6.2 at tt and 5.6 at ss
-NODE_CAP_SIDE = 5.5                 # um, MIM on X and on Y; with the drawn wiring, about the 141 fF of 8.2 um
+CROSS_W, CROSS_L = 7.0, 0.5         # drawn stage: worst gain 6.2 at tt, 6.1 at ss; 2.6/0.5 um gave 5.3 at tt
+NODE_CAP_SIDE = 5.4                 # um, MIM on X and on Y; with about 45 fF of wiring, near the 141 fF of 8.2 um
 SWITCH_W_PER_FINGER = 0.3
 
 
@@ -44,7 +44,7 @@ def netlist():
         mos("XMEQ", "X", "CKC", "Y", "VDDA", "p", 0.5, 0.15),
         "",
         ruled("Regenerative load"),
-        mos("XMCX", "X", "Y", "cross", "VDDA", "p", CROSS_W, CROSS_L, "2/0.5 um left the worst gain at 6.0 at tt"),
+        mos("XMCX", "X", "Y", "cross", "VDDA", "p", CROSS_W, CROSS_L, "makes up the gain that the branch drain wiring takes"),
         mos("XMCY", "Y", "X", "cross", "VDDA", "p", CROSS_W, CROSS_L),
         "* The header opens once RUN falls. Left on, the load pulled X and Y back up to",
         "* 0.65 V after the stop, and the latch's reset devices began to discharge the",

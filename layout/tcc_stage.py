@@ -38,7 +38,7 @@ ROW_GAP     = 0.3      # last track to the next row's diffusion
 CHANNEL_GAP = 0.2      # highest pad to the first track
 
 UNIT_W, UNIT_L = 1.0, 1.68
-NODE_CAP = 5.5
+NODE_CAP = 5.4
 
 
 def snap(value):
@@ -333,7 +333,7 @@ def periphery():
              + inverters_n + switches + [tap("n", "VSSA")])
     p_row = ([tap("p", "VDDA"), strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"])] + inverters_p
              + [strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"]),
-                strip("p", 3.0, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
+                strip("p", 3.5, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
                 strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
                 strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
                 tap("p", "VDDA")])
