@@ -300,14 +300,17 @@ ARRAY_SLOTS = 10     # channel of the fullest unit row; every unit row gets it
 
 # X and Y take the lowest periphery tracks, so their straps stay short and
 # pass beside no other net's strap for long.
-ORDER = ["X", "VSSA", "VDDA", "Y", "thr1b", "drain1h", "drain0h", "thr0b", "drain2h", "thr2b",
-         "THR2", "THR1", "THR0", "thr2t", "drain2l", "thr0t", "drain0l", "drain1l", "thr1t",
+ORDER = ["X", "VSSA", "VDDA", "Y", "drain1h", "thr1b", "drain1l", "thr1t", "drain0h", "thr0b",
+         "drain0l", "thr0t", "drain2h", "thr2b", "drain2l", "thr2t", "THR2", "THR1", "THR0",
          "runb", "RUN", "CKC", "cross", "tail", "limit", "stop"]
 
-# VSSA lanes shield the drain lanes of the array height from X, Y and each other.
-RIGHT_LANES = ["tail", SPACER, "drain1h", "drain0h", "thr1b", "thr0b", "VSSA", "drain2h", "thr2b",
-               "VSSA", "X", "VSSA", "Y", "VSSA", "thr2t", "drain2l", "VSSA", "thr0t", "thr1t",
-               "drain0l", "drain1l", SPACER, "runb", "CKC", "VDDA", "THR2", "THR1", "THR0", "RUN", "VSSA"]
+# The h and l lanes of a pair sit either side of a VSSA lane, so their array
+# tracks differ in length by two lane pitches. The short select lanes leave
+# gaps between the pairs over the array.
+RIGHT_LANES = ["tail", SPACER, "drain1h", "VSSA", "drain1l", "thr1b", "thr1t", "drain0h", "VSSA",
+               "drain0l", "thr0b", "thr0t", "drain2h", "VSSA", "drain2l", "thr2b", "thr2t",
+               SPACER, "X", "VSSA", "Y", SPACER, "runb", "CKC", "VDDA", "THR2", "THR1", "THR0",
+               "RUN", "VSSA"]
 LEFT_LANES = ["TOPP", "TOPN", "VRH", "VRL"]
 
 
