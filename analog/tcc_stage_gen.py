@@ -17,10 +17,10 @@ INPUT_FINGERS = 16                  # a side; 1.25 times fewer than the branches
 BRANCH_FINGERS = 10                 # pair 2; pairs 1 and 0 take half each
 FINGER_W, FINGER_L = 1.0, 1.68      # gate area of 0.84/2 um, so about 140 fF on each top plate
 TAIL_W, TAIL_L = 4, 0.15            # CKC switch, short so the clock carries little gate
-LIMIT_W, LIMIT_L = 6, 1.5           # sets the integrating current
+LIMIT_W, LIMIT_L = 7, 1.5           # sets the integrating current
 STOP_W, STOP_L = 4, 0.3
-CROSS_W, CROSS_L = 7.0, 0.5         # drawn stage: worst gain 6.2 at tt, 6.1 at ss; 2.6/0.5 um gave 5.3 at tt
-NODE_CAP_SIDE = 5.4                 # um, MIM on X and on Y; with about 45 fF of wiring, near the 141 fF of 8.2 um
+CROSS_W, CROSS_L = 13, 0.5         # drawn stage: worst gain 6.2 at tt, 6.1 at ss; 2.6/0.5 um gave 5.3 at tt
+NODE_CAP_SIDE = 4.0                 # um, MIM on X and on Y; with about 45 fF of wiring, near the 141 fF of 8.2 um
 SWITCH_W_PER_FINGER = 0.3
 
 

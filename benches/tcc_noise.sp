@@ -91,10 +91,11 @@ XLDP     cmp_load cmp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * ---- Operating point of X/Y for .noise ---------------------------------------
 * X and Y have no DC state while the stage integrates. In the integrating .noise
 * they are held at the mid-integration level through 1 kH chokes, open above a few
-* kHz. Elsewhere the 1e15 ohm series resistors cut the chokes off.
+* kHz. Elsewhere the 1e12 ohm series resistors cut the chokes off. With 1e15 ohm
+* the choke's 1 ps time constant stopped some transients at their first step.
 VBXY     bias_src 0 {bias_xy}
-RBX      bias_src bias_x 1e15 noisy=0
-RBY      bias_src bias_y 1e15 noisy=0
+RBX      bias_src bias_x 1e12 noisy=0
+RBY      bias_src bias_y 1e12 noisy=0
 LBX      bias_x   x 1k
 LBY      bias_y   y 1k
 
@@ -235,8 +236,8 @@ foreach code 0 4
   * ---- Reset kT/C on X/Y and on the latch outputs ----------------------------
   * Referred to X-Y one for one, then to the input through the stage gain
   alter vckc dc = 0
-  alter rbx = 1e15
-  alter rby = 1e15
+  alter rbx = 1e12
+  alter rby = 1e12
   noise v(x,y) vinp dec 20 1k 100g
   let reset_v2 = onoise_total^2
   destroy all

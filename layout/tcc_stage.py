@@ -14,11 +14,14 @@ met1 track; met2 lanes beside the rows join the tracks of a net.
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "analog"))
 
 from sky130 import (Canvas, DIFF_LICON_ENC, IMPLANT_DIFF_ENC, LICON, LI_LICON_ENC,
                     NPC_LICON_ENC, NWELL_PDIFF_ENC, POLY_ENDCAP, POLY_LICON_DIFF_SPACE,
                     POLY_LICON_ENC, CAPM_M3_ENC, CAPM_VIA3_ENC, BOTTOM_PLATE_SPACE)
+from tcc_stage_gen import CROSS_L, CROSS_W, LIMIT_L, LIMIT_W, NODE_CAP_SIDE  # sizes drawn as the netlist has them
 
 CELL = "tcc_stage"
 
@@ -38,7 +41,7 @@ ROW_GAP     = 0.3      # last track to the next row's diffusion
 CHANNEL_GAP = 0.2      # highest pad to the first track
 
 UNIT_W, UNIT_L = 1.0, 1.68
-NODE_CAP = 5.4
+NODE_CAP = NODE_CAP_SIDE
 
 
 def snap(value):
@@ -327,7 +330,7 @@ def periphery():
     tail_row = [tap("n", "VSSA"),
                 strip("n", 1.0, 0.15, ["tail", "CKC", "limit", "CKC", "tail", "CKC", "limit",
                                        "CKC", "tail"]),
-                strip("n", 1.5, 1.5, ["limit", "VDDA", "stop", "VDDA", "limit", "VDDA", "stop",
+                strip("n", LIMIT_W / 4, LIMIT_L, ["limit", "VDDA", "stop", "VDDA", "limit", "VDDA", "stop",
                                       "VDDA", "limit"]),
                 strip("n", 1.0, 0.3, ["stop", "RUN", "VSSA", "RUN", "stop", "RUN", "VSSA",
                                       "RUN", "stop"]),
@@ -336,7 +339,7 @@ def periphery():
              + inverters_n + switches + [tap("n", "VSSA")])
     p_row = ([tap("p", "VDDA"), strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"])] + inverters_p
              + [strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"]),
-                strip("p", 3.5, 0.5, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
+                strip("p", CROSS_W / 2, CROSS_L, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
                 strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
                 strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
                 tap("p", "VDDA")])
