@@ -1041,3 +1041,51 @@ Fix
    (extracted latch, schematic stage), but 11 of 30 mismatch samples at ss
    still took 9.71 to 10.31 ns. Mirroring the track lengths evened the loads
    of outx and outy (11.8 and 12.4 fF) but cost 0.1 ns and was not kept.
+
+7.12 Gain and decision time lost to the drawn wiring
+----------------------------------------------------
+
+Failed
+   With the stage, then the latch too, extracted, ``tcc_noise`` gave a worst
+   stage gain of 5.71 at tt against the 6 of ``tcc_gain_typical``, and
+   ``tcc_threshold`` a decision of 10.43 ns at ss nominal against 10 ns
+   (stage 2.6/0.5 um load, 8.2 um node capacitors, then 7/0.5 um and 5.4 um
+   after the stage's first repair). Each figure is from one ``signoff sim``
+   run of the bench on the extracted blocks.
+
+Cause
+   On scratch copies of the extracted stage netlist, each fF between nets
+   that end on opposite sides (X and Y, an h and an l drain, drains steered
+   apart by a code) cost about 0.045 of gain, and each fF of drain wiring to
+   ground about 0.007. The node's total capacitance sets the decision time
+   but not the gain. The drawn latch adds about 12 fF on each output and
+   about 1.1 ns a decision at ss.
+
+Fix
+   Drain tracks separated by quiet nets, the h and l lanes of a pair on
+   either side of a VSSA lane, a stronger cross-coupled load, a shorter
+   integration and more current. The stage now has a 13/0.5 um load,
+   4 x 4 um node capacitors and a 7/1.5 um limiter, and the layout draws
+   the generator's sizes. Extracted, the gain is 6.16 at tt, 5.73 at ss and
+   12.2 at ff, the decision at ss 9.37 ns nominal and 9.21 to 9.54 ns over six
+   mismatch samples, and the noise estimate 319 uV at tt (316 uV on the
+   schematics before drawing). A 7 um load with 5.4 um capacitors gave 6.25
+   at tt with the latch on its schematic, and 8/1.5 um limiters lowered the
+   gain to 5.57.
+
+7.13 Noise bench stopped at its first step
+------------------------------------------
+
+Failed
+   ``tcc_noise`` stopped with "timestep too small" at 3 fs on node bias_x at
+   ss, and stalled for minutes at tt, with the 7/1.5 and 8/1.5 um limiters.
+
+Cause
+   The 1 kH chokes that bias X and Y for ``.noise`` were cut off in the
+   transients by 1e15 ohm resistors, a 1 ps time constant on a node with no
+   capacitance.
+
+Fix
+   The cut-off resistors are 1e12 ohm (a 1 ns time constant, and 1 pA into
+   X and Y at most). The figures at tt did not move (noise 321.04 uV, gain
+   6.0187 before and after).

@@ -421,3 +421,105 @@ and what covers it in this project.
      - The DAC generator trims its fixed part by the measured sampler and
        comparator loads.
      - Row ``lsb_size`` at every corner
+
+6. Review of the drawn blocks
+=============================
+
+The drawn sampler, TCC stage and TCC latch were read by a reviewer who had
+read only the specification, the plan and the layout scripts. The reviewer
+drew each block from its script and measured nets, diffusion and neighbouring
+wires in the GDS with klayout.db. No simulation and no extraction were part of
+the review, and the capacitances and offsets in the failing cases below are the
+reviewer's estimates unless the case says measured. The table lists each
+finding and what covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The stage's threshold-select switches and cross-coupled load were each
+       drawn as one strip ending in X at both ends, so X carried 1.74 um2 more
+       n-diffusion and 1.89 um2 more p-diffusion than Y (measured), a
+       systematic offset on every threshold.
+     - serious
+     - Each is drawn as two strips, one ending X and Y, the other Y and X.
+       The extracted drain areas on X and Y are equal (15.27 um2 each).
+     - Rows ``tcc_threshold_low``, ``_mid`` and ``_high`` with 30 samples at
+       every corner on the extracted stage and latch; ``tcc_threshold`` at
+       ss nominal moved the mid threshold from +3.3 to -2.0 mV
+   * - L2
+     - Y runs beside thr1b and drain1h in the stage periphery, X has no such
+       neighbours, so Y's load changes with the code.
+     - minor
+     - None yet. Extracted, Y carries 46.3 fF of wiring and X 42.8 fF.
+     - The threshold rows on the extracted stage
+   * - L3
+     - VRL runs 58 um beside drain0l, VRH has other neighbours, so VRL's
+       kick depends on the code.
+     - minor
+     - None yet.
+     - The threshold rows (``tcc_threshold`` drives VRL from a floating MIM
+       divider, as the reference generator does)
+   * - L4
+     - TOPP runs beside the tail track in the input rows, TOPN does not,
+       estimated at 0.1 mV of offset.
+     - note
+     - None.
+     - The threshold rows
+   * - L5
+     - The latch's RUN column runs beside X alone, and outx and outy carry
+       unequal metal (measured 11.8 and 12.4 fF extracted).
+     - minor
+     - None yet. Mirroring the tracks cost 0.1 ns of decision time (design
+       note 7.11).
+     - Rows ``tcc_decision`` and the threshold rows with 30 samples
+   * - L6
+     - The stage's X, Y and RUN ports do not line up with the latch's, so the
+       top level must cross RUN over X and Y with unequal wire. Neither cell
+       draws a boundary.
+     - minor
+     - None yet. The top level is not drawn, and ``analog/sugtar_core.sp``
+       keeps no wire estimate on X, Y and RUN (see the README, section 3.2).
+     - Open: the stage and latch are extracted apart
+   * - L7
+     - The ports differ from the plan's table: stage and latch carry RUN, the
+       latch no CKC.
+     - note
+     - None. The netlists are the reference, and LVS matches them.
+     - ``lvs`` of ``signoff/tcc_stage.toml`` and ``signoff/tcc_latch.toml``
+   * - L8
+     - Each sampler deep n-well is tied to its floating boot n-well, so its
+       junction to the substrate sees up to VIN + VDDA and loads the boot
+       node. At wake, well_p could rise above nwell_p.
+     - minor
+     - None. The extraction gives the deep n-well's 17 fF to the substrate
+       as capacitance but writes no junction (pending item
+       ``sampler_well_junction``). The extracted boot n-well load is design
+       note 7.8.
+     - Rows ``sampler_stress`` (which reads every MOS bulk through wake) and
+       ``first_code_time`` on the extracted sampler
+   * - L9
+     - The 5-finger branch groups are mirrored in x rather than
+       point-symmetric, so their xy moments are +5 and -5 slot units and a
+       saddle-shaped gradient shifts the +/-1/4 thresholds.
+     - note
+     - None. The first moments are zero, which the script asserts.
+     - None: signoff's mismatch samples draw no gradients
+   * - L10
+     - TOPP and TOPN have different quiet neighbours in the sampler (VSSA
+       and VDDA).
+     - note
+     - None needed. The extracted top plates carry 11.86 and 11.84 fF.
+     - Row ``sampler_sfdr``
+   * - L11
+     - Tap distances of up to 11.5 um in the stage could not be checked
+       against the kit's latch-up rule from the scripts alone.
+     - note
+     - None needed. Magic's full rules (LU.2, 15 um) pass.
+     - ``drc`` of the three configurations

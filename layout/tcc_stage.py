@@ -321,8 +321,11 @@ def periphery():
     switches = []
     for bit, w in ((2, 3.0), (1, 1.5), (0, 1.5)):
         b, t = f"thr{bit}b", f"thr{bit}t"
-        switches.append(strip("n", w, 0.15, ["X", b, f"drain{bit}h", t, "Y", b,
-                                             f"drain{bit}l", t, "X"]))
+        # Two strips, each with X at one end and Y at the other, so X and Y carry
+        # equal drain diffusion. One strip ending in X at both ends gave X twice
+        # Y's diffusion on these switches.
+        switches.append(strip("n", w, 0.15, ["X", b, f"drain{bit}h", t, "Y"]))
+        switches.append(strip("n", w, 0.15, ["Y", b, f"drain{bit}l", t, "X"]))
     inverters_n = [strip("n", 0.42, 0.15, [f"thr{bit}b", f"THR{bit}", "VSSA", f"thr{bit}b",
                                            f"thr{bit}t"]) for bit in (2, 1, 0)]
     inverters_p = [strip("p", 0.84, 0.15, [f"thr{bit}b", f"THR{bit}", "VDDA", f"thr{bit}b",
@@ -339,7 +342,8 @@ def periphery():
              + inverters_n + switches + [tap("n", "VSSA")])
     p_row = ([tap("p", "VDDA"), strip("p", 0.84, 0.15, ["runb", "RUN", "VDDA"])] + inverters_p
              + [strip("p", 1.0, 0.15, ["VDDA", "runb", "cross", "runb", "VDDA"]),
-                strip("p", CROSS_W / 2, CROSS_L, ["X", "Y", "cross", "X", "Y", "X", "cross", "Y", "X"]),
+                strip("p", CROSS_W / 2, CROSS_L, ["X", "Y", "cross", "X", "Y"]),
+                strip("p", CROSS_W / 2, CROSS_L, ["Y", "X", "cross", "Y", "X"]),
                 strip("p", 0.5, 0.15, ["X", "CKC", "Y"]),
                 strip("p", 1.0, 0.15, ["X", "CKC", "VDDA", "CKC", "Y"]),
                 tap("p", "VDDA")])
