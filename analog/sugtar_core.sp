@@ -1,5 +1,5 @@
 * ==============================================================================
-* sugtar_core.sp : analog core of Sugtar with estimated wire loads
+* sugtar_core.sp : analog core of Sugtar with estimated route loads
 * ==============================================================================
 
 .subckt sugtar_core VINP VINN VREF CLK TRK CALS PD CMPEN THR2 THR1 THR0
@@ -37,12 +37,14 @@ xdecap14 VREF VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xdecap15 VREF VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- Estimated wire loads ------------------------------------------------------
-* Routing estimates (metal over field, about 0.1 fF/um) until layout exists.
-* The top-plate wires are counted in the DAC's fixed part.
+* Routes between blocks, which the top level would draw (metal over field, about
+* 0.1 fF/um). The sampler, stage and latch carry their own drawn wiring in their
+* extracted netlists, so only the 20 um between the stage's and the latch's ports
+* is left on X, Y and RUN. The top-plate wires are counted in the DAC's fixed part.
 cwire_topp TOPP VSSA 10f
 cwire_topn TOPN VSSA 10f
-cwire_x    X    VSSA 4f
-cwire_y    Y    VSSA 4f
+cwire_x    X    VSSA 2f
+cwire_y    Y    VSSA 2f
 cwire_run  RUN  VSSA 2f
 cwire_vrl  VRL  VSSA 5f
 cwire_ckc  CKC  VSSA 15f
