@@ -20,7 +20,7 @@ TAIL_W, TAIL_L = 4, 0.15            # CKC switch, short so the clock carries lit
 LIMIT_W, LIMIT_L = 7, 1.5           # sets the integrating current
 STOP_W, STOP_L = 4, 0.3
 CROSS_W, CROSS_L = 13, 0.5         # drawn stage: worst gain 6.2 at tt, 6.1 at ss; 2.6/0.5 um gave 5.3 at tt
-NODE_CAP_SIDE = 4.0                 # um, MIM on X and on Y; with about 45 fF of wiring, near the 141 fF of 8.2 um
+NODE_CAP_SIDE = 2.0                 # um, MIM on X and on Y; the drawn wiring carries most of the node, and 4 um put the converter at 60.2 uW
 SWITCH_W_PER_FINGER = 0.3
 
 
