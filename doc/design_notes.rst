@@ -1089,3 +1089,24 @@ Fix
    The cut-off resistors are 1e12 ohm (a 1 ns time constant, and 1 pA into
    X and Y at most). The figures at tt did not move (noise 321.04 uV, gain
    6.0187 before and after).
+
+7.14 Converter power over its limit after drawing
+-------------------------------------------------
+
+Failed
+   With the three blocks extracted and the stage of 7.12 (4 x 4 um node
+   capacitors), ``power`` at tt read 60.24 uW against 60 uW (VDDA 50.9 uW,
+   VREF 9.3 uW), from 50.3 uW on the schematics.
+
+Cause
+   The comparator's energy rose from 1.50 to 1.79 pJ a decision (the drawn
+   wiring on X, Y and the branch drains, the stronger cross-coupled load),
+   about 6 uW at 22 million decisions a second, and the sampler's wider boot
+   and gate devices and drawn control wiring added about 3 uW.
+
+Fix
+   The node capacitors went to 2 x 2 um, since the drawn wiring now carries
+   most of each node's capacitance. The stage's energy fell to 1.65 pJ a
+   decision (36.4 uW) at tt, the decision at ss to 8.68 ns, and the noise
+   estimate rose to 332 uV (``tcc_noise`` and ``tcc_threshold``, one run
+   each, extracted).

@@ -178,8 +178,11 @@ lists its findings.
      - 15 input fingers a side cannot form an exact common centroid in a full
        array with an even side.
      - minor
-     - An odd by odd array with dummies when the pair is drawn.
-     - layout, not drawn yet (pending)
+     - The pair now has 16 fingers a side. The drawn array is 17 x 5 with
+       dummies around it, and the 5-finger branch groups take a zero-mean
+       placement that the layout script asserts.
+     - ``layout/tcc_stage.py`` (centroid assertion in every build); ``lvs``
+       of ``signoff/tcc_stage.toml``
    * - C5
      - The p-well to deep n-well junctions (about 16 fF each) are missing from
        the schematic. A copy of the kit's diode model with its series

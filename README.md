@@ -9,12 +9,16 @@ needed. A split capacitor DAC with one redundant 128 LSB bit resolves the fine
 bits and corrects coarse decisions, and a calibration mode measures the offset
 of each of the three comparator thresholds through that redundant overlap.
 
-Every analog block is on transistors at schematic level with estimated wire
-loads, and the controller is synthesisable SystemVerilog. The whole converter
+Every analog block is on transistors, and the controller is synthesisable
+SystemVerilog. The sampler, the TCC stage and the TCC latch are drawn by
+klayout.db scripts, pass the kit's DRC decks and LVS, and stand in every bench
+as their extracted netlists (capacitance only). The DAC, the reference and the
+clock gate are still schematics with estimated route loads. The whole converter
 calibrates and converts at the three corners, with and without mismatch. The
 comparator's noise estimate is still above its budget, the calibration join
 between the top plates is still a low-threshold pair, which the specification
-does not list (both in `signoff/pending`), and nothing is drawn yet.
+does not list, and the model, the controller's flow and the datasheet are not
+built yet (all in `signoff/pending`).
 
 ## 1. Block diagram
 
@@ -59,142 +63,185 @@ CAL must be raised again.
 
 ## 3. Results
 
-The figures below are those of the nominal runs at tt, on the schematics with
-estimated wire loads, from `signoff sim signoff/sugtar.toml BENCH --corner
-tt_1v80_27c --samples 0` one bench at a time and from the CI run of section
-3.1, which runs the same decks. The whole-converter benches (`adc_dc`, `wake`,
-`power`, `cal_input`, `powerdown`) run the controller RTL in Icarus through
-`d_cosim`, built with CAL_AVG = 1 (one conversion a threshold, since
-transients carry no noise). CPU time is the user plus system time of that one
-nominal run. Rows with mismatch samples run the same bench once a sample (30
-for the threshold, decision and DNL rows, 3 for `conversion_mismatch`); their
-statistics come from CI (section 3.1).
+The figures below come from one CI run, `.ci/run` on a clean clone of commit
+2dd7c1c with an empty HOME (`make test`: build, pytest and `signoff run` on
+the four configurations in `signoff/`). In every bench the sampler, the TCC
+stage and the TCC latch are their extracted netlists (Magic, capacitance
+only), and the DAC, the reference generator and the clock gate are schematics
+with the estimated route loads of `analog/sugtar_core.sp`. The
+whole-converter benches (`adc_dc`, `wake`, `power`, `cal_input`, `powerdown`)
+run the controller RTL in Icarus through `d_cosim`, built with CAL_AVG = 1
+(one conversion a threshold, since transients carry no noise). CPU time is
+the wall time of the nominal tt run inside that CI run, which shared the 8
+cores with the other runs.
 
-| Row | Limit | Figure at tt | Source | CPU at tt |
-|---|---|---|---|---|
-| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.19 LSB | schematic | 193 s |
-| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | schematic | 122 s |
-| first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 1 LSB | schematic | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 50.3 uW (VDDA 41.1, VREF 9.2) over the sine | schematic | 537 s |
-| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.36 LSB | schematic | (same run) |
-| calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 1 LSB | schematic | 306 s |
-| powerdown_current (`powerdown.analog_na`) | at most 1000 nA at ff | 5.1 nA at tt | schematic | 21 s |
-| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 106.4 dB | schematic | 73 s |
-| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | schematic | (same run) |
-| sampler_stress (project row) | at most 50 mV over the supply | 38.3 mV | schematic | 13 s |
-| hold_droop (project row) | at most 0.25 LSB | 0 LSB (below the simulator's resolution) | schematic | 2 s |
-| lsb_size (project row) | within 3 % | +0.13 % | schematic | 35 s |
-| dac_dnl (project row) | at most 1 LSB, mean + 3 sigma of 30 samples | see section 3.1 | schematic | about 16 s a sample |
-| tcc_threshold_low, _mid, _high | within 45 mV, 30 samples | +4.4, +0.1, -4.4 mV without mismatch | schematic | 52 s a sample |
-| tcc_decision (project row) | at most 10 ns, 30 samples | 6.56 ns without mismatch | schematic | (same run) |
-| tcc_noise (project row) | at most 250 uV | 316 uV, not met (estimate from .noise) | schematic | 7 s |
-| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.20 | schematic | (same run) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
-| enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model | |
+| Row | Limit | Figure at tt | CPU at tt |
+|---|---|---|---|
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | 421 s |
+| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | 268 s |
+| first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | (same run) |
+| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW (VDDA 48.6, VREF 9.3) over the sine | 1265 s |
+| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.35 LSB | (same run) |
+| calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | 705 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB | 147 s |
+| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | (same run) |
+| sampler_stress (project row) | at most 50 mV over the supply | 40.1 mV | 15 s |
+| hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | 3 s |
+| lsb_size (project row) | within 3 % | +0.003 % | 40 s |
+| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | 12 s |
+| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.15 | (same run) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 (RTL in Icarus) | 1 s |
+| enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | |
 
-The same tt runs print these figures too. The comparator costs 1.50 pJ a
-decision (33.0 uW at 11 decisions a conversion), and its thresholds move by
-1.73 mV for each mV of top-plate common mode at the +/-1/4 thresholds and by
-less than 0.01 mV/mV at the middle one (`tcc_threshold`). The sampler's
-on-resistance is 103 ohm and its own power 2.7 uW (`sampler_sfdr`). The DAC's
-128 LSB move settles to 1/4 LSB in 1.6 ns (`cdac_lsb`). The hold droop reads
-zero because the switch model carries almost no drain-source capacitance
-when off, so that row will mean more on the extracted cell. In `cal_input` the
-calibration during the touch edge put the middle threshold 1 LSB lower than
-the zero-input one, and one code moved by that LSB, so that row sits at its
-1 LSB limit.
+The threshold, decision and DNL rows run only with mismatch samples, and
+`powerdown_current` only at ff; section 3.1 has their figures. The same tt runs
+print these figures too. The comparator costs 1.65 pJ a decision (36.4 uW at
+11 decisions a conversion, `tcc_noise`). The sampler's on-resistance is 107 ohm
+and its own power 4.2 uW (`sampler_sfdr`). The DAC's 128 LSB move settles to
+1/4 LSB in 1.6 ns (`cdac_lsb`). The hold droop of 0.13 LSB is the input's
+feedthrough over the drawn wiring, where the schematic read zero.
 
-The picture shows one comparator decision at +1 LSB from the `tcc_noise` run
-at tt (schematic). X and Y fall together while the latch outputs are held in
-reset, the latch fires once they near one NMOS threshold, and RUN then stops
-the stage, so X and Y stay near 0.3 V until the clock resets them.
+The picture shows one comparator decision at +1 LSB from a `tcc_noise` run
+at tt on the schematics, before drawing. X and Y fall together while the latch
+outputs are held in reset, the latch fires once they near one NMOS threshold,
+and RUN then stops the stage, so X and Y stay near 0.3 V until the clock
+resets them.
 
 ![tcc_noise at tt, one decision](doc/plots/tcc_decision_tt.png)
 
-In the `adc_dc` run at tt (nominal devices, schematics) the converter first
-calibrates, converting zero input (CALS joins the top plates) through each
-kept threshold. It found the thresholds at -253.4, +0.5 and +253.4 mV. Then it
-converts the eight DC inputs of the plan. The table lists its codes with the
-ideal code 512 + 1024 vin / VREF.
+In the `adc_dc` run at tt the converter first calibrates, converting zero input
+(CALS joins the top plates) through each kept threshold. It found the
+thresholds at -263.2, -3.4 and +254.4 mV. Then it converts the eight DC inputs
+of the plan. The table lists its codes with the ideal code 512 + 1024 vin /
+VREF.
 
 | Input (V) | Code | Ideal | Quarter of the input | Quarter searched |
 |---|---|---|---|---|
-| -0.450 | 51 | 51.2 | 0 | 0 |
-| -0.255 | 251 | 250.9 | 0 | 0 |
-| -0.245 | 261 | 261.1 | 1 | 1 |
-| -0.005 | 507 | 506.9 | 1 | 1 |
-| +0.005 | 517 | 517.1 | 2 | 2 |
-| +0.245 | 763 | 762.9 | 2 | 2 |
-| +0.255 | 774 | 773.1 | 3 | 3 |
-| +0.450 | 973 | 972.8 | 3 | 3 |
+| -0.450 | 49 | 51.2 | 0 | 0 |
+| -0.255 | 250 | 250.9 | 0 | 1 |
+| -0.245 | 260 | 261.1 | 1 | 1 |
+| -0.005 | 508 | 506.9 | 1 | 2 |
+| +0.005 | 518 | 517.1 | 2 | 2 |
+| +0.245 | 765 | 762.9 | 2 | 2 |
+| +0.255 | 776 | 773.1 | 3 | 3 |
+| +0.450 | 976 | 972.8 | 3 | 3 |
 
-The top-plate common mode 0.5 ns before each of the 11 decisions of every code
-conversion stays within 0.43 mV, and the first conversion after wake sits
-0.04 mV below the others. The picture shows one conversion of that run: each
-decision (dots) is taken after the top plates have settled, and the
-comparator's kickback dips the common mode by a few mV while it evaluates.
+Two inputs near a quarter boundary were searched in the neighbouring quarter
+and corrected through the redundant bit. The picture shows one conversion of
+an earlier run on the schematics (commit d2fcfb8): each decision (dots) is
+taken after the top plates have settled, and the comparator's kickback dips the
+common mode by a few mV while it evaluates.
 
 ![adc_dc at tt, one conversion](doc/plots/adc_dc_tt.png)
 
 The `conversion_mismatch` row runs the same bench on three fixed-seed mismatch
 samples at tt. The table lists where each sample's calibration put the three
-thresholds, and the fit error of its eight codes (CI run of section 3.1).
+thresholds, and the fit error of its eight codes.
 
 | Sample | Low (mV) | Middle (mV) | High (mV) | Fit error (LSB) |
 |---|---|---|---|---|
-| 1 | -253.4 | +0.5 | +256.3 | 0.72 |
-| 2 | -255.4 | -1.5 | +254.4 | 0.68 |
-| 3 | -251.5 | +0.5 | +254.4 | 0.59 |
+| 1 | -266.1 | -7.3 | +255.4 | 0.52 |
+| 2 | -267.1 | -7.3 | +252.4 | 0.63 |
+| 3 | -259.3 | -0.5 | +252.4 | 0.35 |
 
 ### 3.1 All three corners
 
-`.ci/run` on a clean clone of commit d2fcfb8 with an empty HOME took 1840 s
-of wall time on 8 cores (`make test`: build, pytest and `signoff run
-signoff/sugtar.toml` at the three corners, with 30 mismatch samples at each
-corner for the threshold and decision rows, 30 at tt for `dac_dnl` and 3 at tt
-for `conversion_mismatch`), with `make crossings` running two jobs beside it
-for its first 20 minutes. It ended in SIGNOFF OPEN, with only pending rows
-failing. The same run on a clean clone of commit 5b7a097, which changed only
-documents and a pending reason, took 1476 s with nothing beside it and ended
-in SIGNOFF OPEN. The table lists the worst
-figure of each row over its corners and samples, from that run (schematics).
+That CI run took 2087 s of wall time on 8 cores, over the 30 minutes that CI
+aims at, and ended in SIGNOFF OPEN for `signoff/sugtar.toml`, with only pending
+rows failing, and in SIGNOFF PASS for the three block configurations. It ran
+30 mismatch samples at each corner for the threshold and decision rows, 30 at
+tt for `dac_dnl` and 3 at tt for `conversion_mismatch`. The whole-converter
+benches take about 2.2 times as long on the extracted blocks as on the
+schematics (`power` at tt 1265 s against 537 s), and the three `power` runs
+(about 21 to 26 minutes each) set the wall time. The table lists the worst
+figure of each row over its corners and samples.
 
 | Row | Worst figure | Corner | Range over the runs | Verdict |
 |---|---|---|---|---|
-| sampler_sfdr | 105.6 dB | ss_1v62_m40c | 105.6 to 107.2 | met |
-| tcc_threshold_low | 20.21 mV | ss_1v62_m40c, 3 sigma of 30 samples | -7.289 to 20.21 | met |
-| tcc_threshold_mid | 11.19 mV | ss_1v62_m40c, 3 sigma of 30 samples | -9.344 to 11.19 | met |
-| tcc_threshold_high | -20.11 mV | ss_1v62_m40c, 3 sigma of 30 samples | -20.11 to 10.4 | met |
-| first_code_time | 719.1 ns | ss_1v62_m40c | 719.1 to 719.1 | met |
-| first_code_error | 1 LSB | tt_1v80_27c | 0 to 1 | met |
-| analog_power | 50.29 uW | tt_1v80_27c |  | met |
-| powerdown_current | 503.3 nA | ff_1v98_85c |  | met |
-| conversion_typical | 0.1887 LSB | tt_1v80_27c |  | met |
-| conversion | 0.9157 LSB | ss_1v62_m40c | 0.1887 to 0.9157 | met |
-| logic_bench | 0  | tt_1v80_27c |  | met |
-| logic_reset | 0  | tt_1v80_27c |  | met |
-| hold_droop | 0.0001024 LSB | ff_1v98_85c | 0 to 0.0001024 | met |
-| lsb_size | 0.2705 % | ss_1v62_m40c | -0.06328 to 0.2706 | met |
-| tcc_noise | 316.4 uV | tt_1v80_27c | 313 to 316.4 | not met (pending) |
-| tcc_gain_typical | 6.198  | tt_1v80_27c |  | met |
-| tcc_gain | 5.547  | ss_1v62_m40c | 5.547 to 8.285 | met |
-| tcc_decision | 9.012 ns | ss_1v62_m40c sample 3 | 5.931 to 9.011 | met |
-| dac_dnl | 0.1024 LSB | tt_1v80_27c, 3 sigma of 30 samples | -0.01475 to 0.1024 | met |
-| join_resistance | 611.9 ohm | ss_1v62_m40c | 92.42 to 612 | met |
-| sampler_stress | 46.12 mV | ss_1v62_m40c | 38.34 to 46.12 | met |
-| sine_error | 0.3618 LSB | ff_1v98_85c | 0.3256 to 0.3618 | met |
-| calibration_with_input | 1 LSB | tt_1v80_27c | 0 to 1 | met |
-| conversion_mismatch | 0.7154 LSB | tt_1v80_27c sample 1 | 0.5871 to 0.7154 | met |
+| sampler_sfdr | 100.4 dB | tt_1v80_27c | 100.4 to 101.8 | met |
+| tcc_threshold_low | -14.51 mV | ff_1v98_85c, 3 sigma of 30 samples | -14.51 to 12.77 | met |
+| tcc_threshold_mid | -11.39 mV | ss_1v62_m40c, 3 sigma of 30 samples | -11.39 to 6.89 | met |
+| tcc_threshold_high | -17.99 mV | ss_1v62_m40c, 3 sigma of 30 samples | -17.99 to 7.21 | met |
+| first_code_time | 719.1 ns | ss_1v62_m40c | 719.06 to 719.09 | met |
+| first_code_error | 0 LSB | every corner | 0 | met |
+| analog_power | 57.89 uW | tt_1v80_27c |  | met |
+| powerdown_current | 571.5 nA | ff_1v98_85c |  | met |
+| conversion_typical | 0.50 LSB | tt_1v80_27c |  | met |
+| conversion | 0.95 LSB | ss_1v62_m40c | 0.49 to 0.95 | met |
+| logic_bench | 0 | tt_1v80_27c |  | met |
+| logic_reset | 0 | tt_1v80_27c |  | met |
+| hold_droop | 0.145 LSB | ff_1v98_85c | 0.115 to 0.145 | met |
+| lsb_size | -0.226 % | ff_1v98_85c | -0.226 to 0.175 | met |
+| tcc_noise | 340.8 uV | ss_1v62_m40c | 314.1 to 340.8 | not met (pending) |
+| tcc_gain_typical | 6.15 | tt_1v80_27c |  | met |
+| tcc_gain | 5.63 | ss_1v62_m40c | 5.63 to 9.94 | met |
+| tcc_decision | 8.86 ns | ss_1v62_m40c sample 3 | 6.20 to 8.86 | met |
+| dac_dnl | 0.095 LSB | tt_1v80_27c, 3 sigma of 30 samples | -0.006 to 0.095 | met |
+| join_resistance | 622.3 ohm | ss_1v62_m40c | 92.0 to 622.3 | met |
+| sampler_stress | 44.3 mV | ff_1v98_85c | 40.1 to 44.3 | met |
+| sine_error | 0.365 LSB | ss_1v62_m40c | 0.271 to 0.365 | met |
+| calibration_with_input | 1 LSB | ss_1v62_m40c | 0 to 1 | met |
+| conversion_mismatch | 0.63 LSB | tt_1v80_27c sample 2 | 0.35 to 0.63 | met |
 
 The block benches were also run once at the crossings of the ranges (ff at
 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 1.98 V and 85 C, and the
-passives against the transistors) by `make crossings`, outside CI. Their
-figures are in `doc/crossings.rst`. Every row met there except `tcc_noise`
-(291 to 350 uV, listed as pending).
+passives against the transistors) by `make crossings`, outside CI, on the
+schematics before the blocks were drawn (commit d2fcfb8). Their figures are in
+`doc/crossings.rst`. Every row met there except `tcc_noise`. The crossings have
+not been run again on the extracted blocks.
 
 Rows not met or not built yet, and parts of the specification still to build
-(layouts, the model, the controller's flow, planted faults, the datasheet), are
-listed with their reasons in `signoff/pending`.
+(the model, the controller's flow, two planted circuit faults and a logic
+fault, the datasheet), are listed with their reasons in `signoff/pending`.
+
+### 3.2 Layout
+
+The sampler, the TCC stage and the TCC latch are drawn by one klayout.db script
+each in `layout/`, which `make layout` runs into `build/gds/` (the GDS is never
+committed). Each block has a configuration of kind analog in `signoff/`, which
+runs the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen,
+and one row on that block alone at the three corners, with the other blocks of
+its bench on their schematics. The table lists the area and wiring capacitance
+that `signoff run` printed for each block in the CI run above, and its row.
+
+| Block | Area (um2) | Wiring (fF) | Row of its configuration | Worst figure |
+|---|---|---|---|---|
+| sampler | 3237.1 | 378.3 | sfdr, at least 68 dB | 100.4 dB at tt |
+| tcc_stage | 5032.4 | 477.5 | stage_gain, at least 5 | 5.77 at ss |
+| tcc_latch | 256.1 | 67.8 | decision, at most 10 ns | 6.42 ns at ss |
+
+The sampler's two sides are mirrored about the axis that holds the shared
+control logic and the calibration join. Each switch sits in a deep n-well tied
+to its floating boot n-well, with its own isolated p-wells for the switch, the
+gate follower and its cascode, and each 14 x 14 um boot capacitor sits beside
+its switch. The script reads every device's size and nets from
+`analog/sampler.sp` and checks that the mirrored copies match.
+
+![sampler layout](doc/plots/layout_sampler.png)
+
+The TCC stage draws its 72 unit fingers as one 17 x 5 array with dummy rows and
+columns around it, the input pair in the outer rows and the branch pairs in the
+middle three. The script asserts that the mean position of each of the eight
+finger groups lies at the array's centre. The 5-finger groups are placed with a
+zero mean that is not point-symmetric. The select switches, the load and the
+node capacitors sit beside the array, drawn at the sizes that
+`analog/tcc_stage_gen.py` gives the netlist.
+
+![TCC stage layout](doc/plots/layout_tcc_stage.png)
+
+The TCC latch draws its reset pair, both cross-coupled pairs and its input PMOS
+in ABBA order, with the logic rows mirrored about its centre line.
+
+![TCC latch layout](doc/plots/layout_tcc_latch.png)
+
+The planted layout fault (`tests/faults/stage_gate_contact.patch`) draws one
+input finger of the stage without its gate contact, and the `lvs` check of
+`signoff/tcc_stage.toml` catches it in every CI run. Drawing moved the stage's
+sizes (design notes 7.12 and 7.14), and the failures met while drawing are
+in `doc/design_notes.rst`, section 7. The findings of a review of the drawn
+blocks are in `doc/design_review.rst`, section 6. The top level is not drawn:
+the routes between the blocks keep their estimates in
+`analog/sugtar_core.sp`, and the stage and the latch are extracted apart.
 
 ## 4. Building and testing
 
@@ -202,8 +249,10 @@ Two commands do the whole set-up and run on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller and the generated DAC netlist, then runs the whole converter at the typical corner (`adc_dc`) and prints its codes and figures |
-| `make test` | what CI runs: the build, the pytest tests of every measurement, and `signoff run` on each configuration in `signoff/` |
+| `make` | builds the controller, the generated netlists and the drawn blocks' GDS, then runs the whole converter at the typical corner (`adc_dc`) and prints its codes and figures |
+| `make test` | what CI runs: the build, the pytest tests, and `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the sampler, the TCC stage and the TCC latch into `build/gds/` (their scripts run with `$PYTHON_EXE`, else `python3`) |
+| `make plots` | renders the three layouts into `doc/plots/layout_*.png` |
 | `make crossings` | runs the block benches once at the crossing corners of `scripts/crossings.toml` and writes `doc/crossings.rst` (outside CI, about 25 CPU minutes) |
 
 `make` takes `CORNER=ss_1v62_m40c` or `CORNER=ff_1v98_85c` for the other
@@ -212,8 +261,9 @@ corners. `.ci/run` installs the Python packages that the tests use and calls
 
 The project needs these tools on the path: `signoff` (the sign-off command,
 required), ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Yosys with
-`read_slang`, Python 3 with NumPy and pytest, and the SKY130 PDK under
-`$PDK_ROOT`. Matplotlib draws the plots in `doc/plots` (`scripts/plot_adc_dc.py` and
+`read_slang`, Magic and Netgen (which `signoff` runs for extraction and LVS),
+Python 3 with NumPy and pytest, KLayout's Python module (`klayout.db`, and
+`klayout.lay` for the pictures), and the SKY130 PDK under `$PDK_ROOT`. Matplotlib draws the plots in `doc/plots` (`scripts/plot_adc_dc.py` and
 `scripts/plot_tcc_decision.py`, run with the repository on `PYTHONPATH`)
 and is not needed by CI.
 
@@ -232,7 +282,8 @@ The repository holds the following folders.
 | `rtl/` | the controller, `sugtar_ctrl.sv` |
 | `benches/` | plain ngspice decks, one per row; `include/converter.sp` holds the core, the controller co-simulation and the bench sources |
 | `sugtar/measure/` | the post scripts that turn waveforms into figures |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, the controller testbench and the test inputs in `tests/cases/` |
+| `layout/` | one klayout.db script per drawn block (`sampler.py`, `tcc_stage.py`, `tcc_latch.py`), the kit's layers and rule values (`sky130.py`) and the picture renderer (`png.py`) |
+| `signoff/` | the converter's configuration (`sugtar.toml`), one configuration of kind analog per drawn block, the locked limits and the pending list |
+| `tests/` | pytest tests, the controller testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `scripts/` | the crossings run (`crossings.py`, `crossings.toml`) and the plot scripts |
 | `doc/` | design notes, design review table, crossings figures and plots |
