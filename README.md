@@ -148,7 +148,9 @@ thresholds, and the fit error of its eight codes.
 
 That CI run took 2087 s of wall time on 8 cores, over the 30 minutes that CI
 aims at, and ended in SIGNOFF OPEN for `signoff/sugtar.toml`, with only pending
-rows failing, and in SIGNOFF PASS for the three block configurations. It ran
+rows failing, and in SIGNOFF PASS for the three block configurations. The
+same CI run on a clean clone of commit a031d39, which changed only documents,
+took 2017 s and printed the same figures and verdicts. It ran
 30 mismatch samples at each corner for the threshold and decision rows, 30 at
 tt for `dac_dnl` and 3 at tt for `conversion_mismatch`. The whole-converter
 benches take about 2.2 times as long on the extracted blocks as on the
