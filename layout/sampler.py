@@ -11,10 +11,12 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import sky130 as k  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+sys.path.insert(0, ROOT)
+import sky130 as k  # noqa: E402
+from sugtar.measure.netlist import logical_lines  # noqa: E402
+
 CELL = "sampler"
 
 # ---- Drawing values, um ----------------------------------------------------------
@@ -43,24 +45,24 @@ PLATE_GAP = 1.6        # between two bottom plates, room for the input trunk
 EPS = 1e-6
 
 
-def snap(value):
-    return round(round(value / k.GRID) * k.GRID, 3)
+snap = k.snap
 
 
 # ---- Schematic ---------------------------------------------------------------------
 
 def read_devices():
     """Instances of the sampler subcircuit: name -> (nets, model, params)."""
-    text = open(os.path.join(ROOT, "analog", CELL + ".sp")).read()
-    body = text.split(".subckt " + CELL, 1)[1].split(".ends", 1)[0]
-    devices = {}
-    for line in body.splitlines():
-        line = line.split("$", 1)[0].strip()
-        if not line.startswith("X"):
-            continue
+    devices, inside = {}, False
+    for line in logical_lines(os.path.join(ROOT, "analog", CELL + ".sp")):
         words = line.split()
-        params = dict(re.findall(r"(\w+)=([\d.]+)", line))
-        params = {key: float(value) for key, value in params.items()}
+        if words[0].lower() == ".subckt":
+            inside = words[1] == CELL
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        if not inside or not words[0].startswith("X"):
+            continue
+        params = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", line)}
         nets = [word for word in words[1:] if "=" not in word]
         devices[words[0]] = (nets[:-1], nets[-1], params)
     return devices

@@ -111,6 +111,11 @@ CUTS = {
 }
 
 
+def snap(value):
+    """The nearest grid point, in um."""
+    return round(round(value / GRID) * GRID, 3)
+
+
 class Canvas:
     """A top cell and its layers, in um."""
 

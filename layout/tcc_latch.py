@@ -5,7 +5,7 @@
 import os
 import sys
 
-from sky130 import (Canvas, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
+from sky130 import (Canvas, snap, M1_VIA_ENC, M1_VIA_ENC_SIDE, M2_VIA2_ENC_SIDE,
                     M2_WIDTH, M3_VIA2_ENC_SIDE, VIA, VIA2)
 
 # Every device row is a band of diffusion islands. Source and drain nets run on
@@ -51,10 +51,6 @@ SIDE = {net: ("x" if net in ("setx", "CMP", "stacka") else "y") for net in PAIRS
 
 def r(value):
     return round(value, 3)
-
-
-def snap(value):
-    return r(round(value / 0.005) * 0.005)
 
 
 def band_size(length, islands, sd=SD):

@@ -18,7 +18,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "analog"))
 
-from sky130 import (Canvas, DIFF_LICON_ENC, IMPLANT_DIFF_ENC, LICON, LI_LICON_ENC,
+from sky130 import (Canvas, snap, DIFF_LICON_ENC, IMPLANT_DIFF_ENC, LICON, LI_LICON_ENC,
                     NPC_LICON_ENC, NWELL_PDIFF_ENC, POLY_ENDCAP, POLY_LICON_DIFF_SPACE,
                     POLY_LICON_ENC, CAPM_M3_ENC, CAPM_VIA3_ENC, BOTTOM_PLATE_SPACE)
 from tcc_stage_gen import CROSS_L, CROSS_W, LIMIT_L, LIMIT_W, NODE_CAP_SIDE  # sizes drawn as the netlist has them
@@ -42,10 +42,6 @@ CHANNEL_GAP = 0.2      # highest pad to the first track
 
 UNIT_W, UNIT_L = 1.0, 1.68
 NODE_CAP = NODE_CAP_SIDE
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
 
 
 # ---- Strips ------------------------------------------------------------------------
