@@ -189,6 +189,27 @@ Cause
 Fix
    Each drawn block's GDS also depends on its netlist in ``analog/``.
 
+3.3 CI over its 30 minute aim with the extracted blocks
+-------------------------------------------------------
+
+Failed
+   ``.ci/run`` on clean clones took 2087 s (commit 2dd7c1c) and 2017 s
+   (commit a031d39) of wall time on 8 cores, against 1476 s on the schematics
+   and an aim of 30 minutes.
+
+Cause
+   The whole-converter benches take about 2.2 times as long with the
+   sampler, stage and latch extracted (``power`` at tt 1265 s against 537 s),
+   and the three ``power`` runs, about 21 to 26 minutes each, set the wall
+   time. The block configurations add about 150 s around the converter's.
+
+Fix
+   Not found yet. A 100 ps step ceiling took ``tcc_threshold`` to a third of
+   its time with the same thresholds. In ``power`` a 0.5 ns ceiling saved no
+   time at tt and moved ``sine_error`` from 0.36 to 0.50 LSB, and KLU in a
+   copy of ``wake`` saved no time (3 min 48 s against 3 min 54 s at tt), so
+   both were dropped.
+
 4. Sampler
 ==========
 
@@ -1110,3 +1131,35 @@ Fix
    decision (36.4 uW) at tt, the decision at ss to 8.68 ns, and the noise
    estimate rose to 332 uV (``tcc_noise`` and ``tcc_threshold``, one run
    each, extracted).
+
+7.15 Threshold imbalance amplified by the stronger load
+-------------------------------------------------------
+
+Failed
+   With the 7/0.5 um load and the first lane order, the +1/4 threshold at ff
+   went from 18.2 to 27.1 mV (``tcc_threshold`` at ff nominal, stage
+   extracted, latch schematic).
+
+Cause
+   The l drains carried 4 to 6 fF more wiring than the h drains, and the
+   stronger regeneration amplifies that imbalance.
+
+Fix
+   The h and l lanes of each pair placed symmetrically about a VSSA lane and
+   the select tracks ordered in h and l pairs. The threshold read 4.7 mV.
+
+7.16 Capacitance read from a stale extraction
+---------------------------------------------
+
+Failed
+   A reading of the stage's wiring showed 15 to 21 fF between X and drain0h
+   and other nets that do not run together.
+
+Cause
+   ``build/extracted/tcc_stage.spice`` was left from an earlier layout, since
+   ``signoff extract`` had not been run again after the redraw.
+
+Fix
+   Wiring is read from the netlist that ``signoff run --only pex`` writes in
+   ``build/signoff/tcc_stage/netlists/``, or after a fresh ``signoff
+   extract``.

@@ -75,23 +75,23 @@ run the controller RTL in Icarus through `d_cosim`, built with CAL_AVG = 1
 the wall time of the nominal tt run inside that CI run, which shared the 8
 cores with the other runs.
 
-| Row | Limit | Figure at tt | CPU at tt |
-|---|---|---|---|
-| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | 421 s |
-| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | 268 s |
-| first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW (VDDA 48.6, VREF 9.3) over the sine | 1265 s |
-| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.35 LSB | (same run) |
-| calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | 705 s |
-| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB | 147 s |
-| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | (same run) |
-| sampler_stress (project row) | at most 50 mV over the supply | 40.1 mV | 15 s |
-| hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | 3 s |
-| lsb_size (project row) | within 3 % | +0.003 % | 40 s |
-| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | 12 s |
-| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.15 | (same run) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 (RTL in Icarus) | 1 s |
-| enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | |
+| Row | Limit | Figure at tt | Source | CPU at tt |
+|---|---|---|---|---|
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | extracted blocks | 421 s |
+| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | extracted blocks | 268 s |
+| first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | extracted blocks | (same run) |
+| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW (VDDA 48.6, VREF 9.3) over the sine | extracted blocks | 1265 s |
+| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.35 LSB | extracted blocks | (same run) |
+| calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | extracted blocks | 705 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB | extracted blocks | 147 s |
+| join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | extracted blocks | (same run) |
+| sampler_stress (project row) | at most 50 mV over the supply | 40.1 mV | extracted blocks | 15 s |
+| hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | extracted blocks | 3 s |
+| lsb_size (project row) | within 3 % | +0.003 % | extracted blocks | 40 s |
+| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | extracted blocks | 12 s |
+| tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.15 | extracted blocks | (same run) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
+| enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model (not built) | |
 
 The threshold, decision and DNL rows run only with mismatch samples, and
 `powerdown_current` only at ff; section 3.1 has their figures. The same tt runs
@@ -156,7 +156,9 @@ tt for `dac_dnl` and 3 at tt for `conversion_mismatch`. The whole-converter
 benches take about 2.2 times as long on the extracted blocks as on the
 schematics (`power` at tt 1265 s against 537 s), and the three `power` runs
 (about 21 to 26 minutes each) set the wall time. The table lists the worst
-figure of each row over its corners and samples.
+figure of each row over its corners and samples. Every figure comes from the
+extracted sampler, stage and latch with the other blocks on their schematics,
+except the logic rows, which come from the RTL in Icarus.
 
 | Row | Worst figure | Corner | Range over the runs | Verdict |
 |---|---|---|---|---|
@@ -204,7 +206,9 @@ committed). Each block has a configuration of kind analog in `signoff/`, which
 runs the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen,
 and one row on that block alone at the three corners, with the other blocks of
 its bench on their schematics. The table lists the area and wiring capacitance
-that `signoff run` printed for each block in the CI run above, and its row.
+that `signoff run` printed for each block in the CI run above (from its
+extracted layout), and its row, judged with that block extracted and the others
+of its bench on their schematics.
 
 | Block | Area (um2) | Wiring (fF) | Row of its configuration | Worst figure |
 |---|---|---|---|---|
