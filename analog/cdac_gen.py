@@ -57,15 +57,6 @@ def logic_sizes(weight):
     return round(wn, 2), round(3 * wn, 2)
 
 
-def units(name, top, bottom, count):
-    """`count` parallel unit capacitors as one instance."""
-    # m builds count units, each with its own edge term and plate resistance, and
-    # mf scales the kit's one mismatch draw to that of count separate units, so
-    # the half's weight has the same spread. 4058 instances cost 14 % of a
-    # whole-converter run.
-    return f"{name} {top} {bottom} {MIM} m={count} mf={count}"
-
-
 # ---- Netlist ---------------------------------------------------------------------
 
 def bit_lines(bit, weight):
@@ -96,12 +87,13 @@ def bit_lines(bit, weight):
                           fingers)
     lines.append("")
 
-    # Unit capacitors, one instance a half
+    # Unit capacitors, one instance per unit
     for half in ("PA", "PB", "NA", "NB"):
         top = "TOPP" if half[0] == "P" else "TOPN"
         bottom = f"bot{half.lower()}{bit}"
         lines.append(f"* bit {bit} half {half.lower()}, {weight} units")
-        lines.append(units(f"XC{half}{bit}", top, bottom, weight))
+        for index in range(weight):
+            lines.append(f"XC{half}{bit}_{index} {top} {bottom} {MIM}")
     lines.append("")
     return lines
 
@@ -133,7 +125,8 @@ def netlist():
 
     for side, top in (("P", "TOPP"), ("N", "TOPN")):
         lines.append(f"* fixed part, {side} side, {fixed_units} units")
-        lines.append(units(f"XCF{side}", top, "VSSA", fixed_units))
+        for index in range(fixed_units):
+            lines.append(f"XCF{side}_{index} {top} VSSA {MIM}")
         lines.append("")
 
     lines.append(".ends cdac")
