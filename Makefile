@@ -70,13 +70,25 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The converter's configuration runs beside the three small block configurations,
+# which take two cores between them; each log is printed once its run ends.
+MAIN_CONFIG := signoff/sugtar.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: build
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/logs
+	@signoff run $(MAIN_CONFIG) > $(BUILD)/logs/sugtar.log 2>&1 & main=$$!; \
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run -j 2 $$config || status=1; \
+	done; \
+	wait $$main || status=1; \
+	echo "---- signoff run $(MAIN_CONFIG) ----"; \
+	cat $(BUILD)/logs/sugtar.log; \
+	exit $$status
 
 # ---- Crossings of the ranges, outside CI -------------------------------------------
 crossings: build

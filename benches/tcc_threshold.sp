@@ -1,6 +1,6 @@
-tcc_threshold : TCC switching thresholds at THR 000, 100, 111, their common-mode shift and decision time
+tcc_threshold : TCC switching thresholds at THR 000, 100, 111 and decision time
 * ==============================================================================
-* tcc_threshold.sp : TCC threshold error, common-mode shift and decision time
+* tcc_threshold.sp : TCC threshold error and decision time
 * ==============================================================================
 
 .include ../analog/tcc_stage.sp
@@ -92,17 +92,15 @@ XLDP     cmp_load cmp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 set num_threads=1
 save v(cmp) v(ckc)
 let lsb = vref_val/1024
-let window = 0.15
-let cm_step = 0.02
-let cm_window = 0.04
+let window = 0.05
+let runs = 10
 let found = vector(3)
-let moved = vector(3)
 let index = 0
 
 * ---- Bisection, one decision a run -------------------------------------------
-* Twelve runs at the nominal common mode, then eight in a narrow window with the
-* top plates' common mode raised by cm_step. The shift per mV of common mode is
-* printed in mV/mV.
+* The window reaches past the 45 mV limit, so every threshold within the limit is
+* found; ten runs resolve it to 0.1 mV. The common-mode shift is measured by the
+* model's bench.
 foreach code 0 4 7
   let bit2 = floor($code/4)
   let bit1 = floor($code/2) - 2*bit2
@@ -115,59 +113,42 @@ foreach code 0 4 7
   alter @vthr0[pwl] = [ 0 0 2n 0 2.2n $&high ]
   let ideal = 0.25*vref_val*(bit2*10 + bit1*5 + bit0*5 - 10)/10
   let failed = 0
-  let pass = 0
-  while pass < 2
-    let lower = ideal - window
-    let upper = ideal + window
-    let runs = 12
-    let common = vcm_val
-    if pass > 0
-      let lower = found[index] - cm_window
-      let upper = found[index] + cm_window
-      let runs = 8
-      let common = vcm_val + cm_step
-    end
-    let edge_low = lower
-    let edge_high = upper
-    let step = 0
-    while step < runs
-      let step = step + 1
-      let middle = (lower + upper)/2
-      let level = common + middle/2
-      alter vinp dc = level
-      let level = common - middle/2
-      alter vinn dc = level
-      * A 100 ps step ceiling, not the 20 ps default, took a third of the time
-      * and gave the same thresholds at tt and at ss on two mismatch samples.
-      tran 20p 32n 0 100p
-      let decided = -1
-      meas tran decided find v(cmp) at=31.5n
-      if decided < -0.5
-        echo bisection run failed at code $code
-        let failed = 1
-      end
-      if decided > vdd_val/2
-        let upper = middle
-      else
-        let lower = middle
-      end
-      destroy all
-    end
-    let result = (lower + upper)/2
-    if result < edge_low + 0.001 or result > edge_high - 0.001
-      echo threshold at code $code outside the search window
+  let lower = ideal - window
+  let upper = ideal + window
+  let edge_low = lower
+  let edge_high = upper
+  let step = 0
+  while step < runs
+    let step = step + 1
+    let middle = (lower + upper)/2
+    let level = vcm_val + middle/2
+    alter vinp dc = level
+    let level = vcm_val - middle/2
+    alter vinn dc = level
+    * A 100 ps step ceiling, not the 20 ps default, took a third of the time
+    * and gave the same thresholds at tt and at ss on two mismatch samples.
+    tran 20p 32n 0 100p
+    let decided = -1
+    meas tran decided find v(cmp) at=31.5n
+    if decided < -0.5
+      echo bisection run failed at code $code
       let failed = 1
     end
-    if pass > 0
-      let moved[index] = result
+    if decided > vdd_val/2
+      let upper = middle
     else
-      let found[index] = result
+      let lower = middle
     end
-    let pass = pass + 1
+    destroy all
   end
+  let result = (lower + upper)/2
+  if result < edge_low + 0.001 or result > edge_high - 0.001
+    echo threshold at code $code outside the search window
+    let failed = 1
+  end
+  let found[index] = result
   if failed > 0
     let found[index] = 1e3
-    let moved[index] = -1e3
   end
   let index = index + 1
 end
@@ -175,11 +156,7 @@ end
 let err_low_mv = 1000*(found[0] + 0.25*vref_val)
 let err_mid_mv = 1000*found[1]
 let err_high_mv = 1000*(found[2] - 0.25*vref_val)
-let cm_shift_low = (moved[0] - found[0])/cm_step
-let cm_shift_mid = (moved[1] - found[1])/cm_step
-let cm_shift_high = (moved[2] - found[2])/cm_step
 print err_low_mv err_mid_mv err_high_mv
-print cm_shift_low cm_shift_mid cm_shift_high
 
 * ---- Decision time at 1 LSB above the mid threshold --------------------------
 alter @vthr2[pwl] = [ 0 $&vdd_val 2n $&vdd_val 2.2n $&vdd_val ]

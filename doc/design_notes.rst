@@ -860,6 +860,26 @@ Fix
    LSB at 3 sigma, under the 1 LSB limit) is the one the error budget
    uses.
 
+6.3 One capacitor instance a half spread like one unit
+------------------------------------------------------
+
+Failed
+   With each DAC half written as one ``cap_mim_m3_1`` instance with m and mf
+   equal to its unit count (to cut the 4058 instances, which took 14 % of a
+   1.3 us converter run at tt), ``dac_dnl`` read 0.34 to 1.08 LSB on four
+   mismatch samples at tt, against 0.044 LSB mean and 0.017 LSB sigma on 30
+   samples with one instance a unit.
+
+Cause
+   In the mismatch samples mf leaves the draw unchanged: a scratch deck at tt
+   with 8 samples gave one 1 x 2 um instance a spread of 0.29 %, the same
+   instance with mf = 128 0.26 %, and m = 128 a spread of 0.22 % on its 128
+   units, where 128 separate instances spread by 0.03 %. A half then varies
+   as much as one unit.
+
+Fix
+   The netlist keeps one instance a unit, so every unit draws on its own.
+
 
 7. Layout
 =========

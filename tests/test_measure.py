@@ -320,13 +320,13 @@ def test_cal_input_refuses_unpaired_inputs(tmp_path):
 
 # ---- Sine ------------------------------------------------------------------------
 
-SINE_COUNT, SINE_BIN = 32, 15
+SINE_COUNT, SINE_BIN = 16, 7
 
 
 def sine_samples(delay, error):
     """Inputs and slopes at the falls of TRK and the codes of a delayed sine."""
     times = np.arange(SINE_COUNT) * 500e-9
-    omega = 2 * np.pi * 937.5e3
+    omega = 2 * np.pi * 875e3
     inputs = 0.475 * np.sin(omega * times)
     slopes = 0.475 * omega * np.cos(omega * times)
     codes = 512 + 1000 * 0.475 * np.sin(omega * (times - delay)) + error
@@ -362,7 +362,7 @@ def sine_record(count):
     inputs, _, codes = sine_samples(0.0, np.zeros(SINE_COUNT))
     times = 1e-6 + np.arange(count) * 16 * PERIOD + 3 * PERIOD
     record = Record(count * 16 * PERIOD + 2e-6, 0.5e-9)
-    record.columns["vin"] = 0.475 * np.sin(2 * np.pi * 937.5e3 * (record.time - times[0]))
+    record.columns["vin"] = 0.475 * np.sin(2 * np.pi * 875e3 * (record.time - times[0]))
     begin = times - 3 * PERIOD
     record.level("trk", [(b, 1.8) for b in begin] + [(b + 3 * PERIOD, 0.0) for b in begin])
     record.level("done", [(b + 15 * PERIOD, 1.8) for b in begin] + [(b + 16 * PERIOD, 0.0) for b in begin])

@@ -11,7 +11,7 @@ from .adc_dc_post import bits, word
 from .bench import logic_level, main
 from .waves import crossings, read_table, value_at
 
-SINE_SAMPLES = 32
+SINE_SAMPLES = 16
 PERIOD = 31.25e-9
 SLOPE_STEP = 1e-9
 
