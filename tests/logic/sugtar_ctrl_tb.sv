@@ -139,6 +139,11 @@ module sugtar_ctrl_tb;
         convert_check(-700.0, 0);
         convert_check(700.0, 0);
 
+        // Ends of the range: a raw code of 1024 must clip, not wrap to 0
+        convert_check(-512.2, 0);
+        convert_check(511.6, 0);
+        convert_check(512.2, 0);
+
         // Calibration removes threshold errors up to the redundancy
         error_low = -37.5; error_mid = 22.5; error_high = 61.5;
         calibrate();
@@ -153,6 +158,24 @@ module sugtar_ctrl_tb;
         error_low = -90.0; error_mid = 90.0; error_high = 0.0;
         calibrate();
         if (!cal_err) fail("no CAL_ERR with 180 LSB between adjacent thresholds");
+        error_low = 0.0; error_mid = 0.0; error_high = 0.0;
+        calibrate();
+        if (cal_err) fail("CAL_ERR stuck after a good calibration");
+
+        // CAL_ERR bound, each adjacent pair on its own
+        error_low = -108.0; error_mid = 0.0; error_high = 108.0;
+        calibrate();
+        if (cal_err) fail("CAL_ERR with 108 LSB between adjacent thresholds");
+        error_low = -116.0; error_mid = 0.0; error_high = 0.0;
+        calibrate();
+        if (!cal_err) fail("no CAL_ERR with 116 LSB between the low and mid thresholds");
+        error_low = 0.0; error_mid = 0.0; error_high = 0.0;
+        calibrate();
+        if (cal_err) fail("CAL_ERR stuck after a good calibration");
+        // The low threshold sits 56 LSB from the high one, so only the mid-high pair is out.
+        error_low = 60.0; error_mid = 0.0; error_high = 116.0;
+        calibrate();
+        if (!cal_err) fail("no CAL_ERR with 116 LSB between the mid and high thresholds");
         error_low = 0.0; error_mid = 0.0; error_high = 0.0;
         calibrate();
         if (cal_err) fail("CAL_ERR stuck after a good calibration");
