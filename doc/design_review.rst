@@ -275,8 +275,9 @@ this project.
      - Budget rewritten (485 uV, 9.14 bits, at risk); the shift is measured
        and kept low, and the model carries each half's capacitance on both
        sides and the measured shift.
-     - ``tcc_threshold`` prints each threshold's shift per mV of common mode;
-       ``enob`` row on the model (pending)
+     - ``model_enob`` measures each threshold's shift per mV of common mode
+       at every sample it runs (10 a corner) and carries it into the
+       model's ENOB; row ``enob``
    * - R17
      - A comparator sized for R12 puts about 300 fF of gate on each top plate
        (2.9 % of a side) and kicks VRL by about 13.6 mV during evaluation.
@@ -288,7 +289,7 @@ this project.
      - The power row converted one DC input, and the DAC's energy depends on
        the code.
      - minor
-     - Power averaged over the conversions of a full-scale sine.
+     - Power averaged over the 16 conversions of a full-scale sine.
      - ``power`` bench, row ``analog_power``
    * - R19
      - Nothing measured the sampler's device stress, and signoff does not
