@@ -10,7 +10,7 @@ HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN   := sampler tcc_stage tcc_latch
 
-.PHONY: all build rtl generated layout plots converter test pytest signoff crossings clean
+.PHONY: all build rtl generated layout plots converter test pytest signoff flow crossings clean
 
 # ---- Default: the whole converter at typical ----------------------------------
 all: converter
@@ -77,6 +77,10 @@ signoff: build
 	  echo "---- signoff run $$config ----"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# ---- Controller through the OpenROAD flow ------------------------------------
+flow:
+	bash flow/run.sh
 
 # ---- Crossings of the ranges, outside CI -------------------------------------------
 crossings: build
