@@ -2,8 +2,11 @@
 # ==============================================================================
 # run.sh : controller through the stock OpenROAD flow, then its figures
 # ==============================================================================
-set -euo pipefail
-trap 'echo "flow failed, logs in build/flow" >&2' ERR
+set -Eeuo pipefail
+
+# Steps write to logs, so a failure is reported on the script's own stderr.
+exec 3>&2
+trap 'echo "flow failed, logs in build/flow" >&3' ERR
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
