@@ -10,7 +10,7 @@ HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN   := sampler tcc_stage tcc_latch
 
-.PHONY: all build rtl generated layout plots converter test pytest signoff crossings clean
+.PHONY: all build rtl generated layout plots converter test pytest signoff crossings datasheet cal_drift clean
 
 # ---- Default: the whole converter at typical ----------------------------------
 all: converter
@@ -93,6 +93,33 @@ signoff: build
 # ---- Crossings of the ranges, outside CI -------------------------------------------
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs 4
+
+# ---- Datasheet ---------------------------------------------------------------------
+# Tables and curves of doc/datasheet.rst from a finished sign-off run. The run
+# folder does not record its commit, so COMMIT must name the one that was run.
+# NOT_RUN lists benches that the run did not have (model_enob model_agree flow).
+RUN     ?= $(BUILD)/signoff
+COMMIT  ?=
+NOT_RUN ?=
+LABEL   ?=
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) --commit "$(COMMIT)" --label "$(LABEL)" \
+	  $(foreach bench,$(NOT_RUN),--not-run $(bench)) --out doc/datasheet_tables.rst
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) --commit "$(COMMIT)" --out doc/plots
+
+# Kept-threshold drift with temperature and supply at tt, nominal devices, for
+# the calibration rule of the datasheet (outside CI, about 4 CPU minutes).
+DRIFT_TEMPS := -40,-25,-10,5,27,45,65,85
+DRIFT_VDDS  := 1.62,1.71,1.8,1.89,1.98
+
+cal_drift: build
+	signoff sim signoff/sugtar.toml tcc_threshold --corner tt_1v80_27c --samples 0 -j 1 \
+	  --at temp=$(DRIFT_TEMPS) --out $(BUILD)/cal_drift/temp
+	signoff sim signoff/sugtar.toml tcc_threshold --corner tt_1v80_27c --samples 0 -j 1 \
+	  --at vdd=$(DRIFT_VDDS) --out $(BUILD)/cal_drift/vdd
+	$(PYTHON) scripts/cal_drift.py --run $(BUILD)/cal_drift \
+	  --commit "$$(git describe --always --dirty)" --out doc/datasheet_drift.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,4 @@
+* The cells of bench hold_droop
+* sampler, extracted by Magic
+.subckt sampler A B
+.ends

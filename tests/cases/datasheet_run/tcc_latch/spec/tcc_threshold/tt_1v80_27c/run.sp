@@ -1,0 +1,3 @@
+* tcc_threshold
+.subckt tcc_stage A B
+.ends

@@ -1,0 +1,3 @@
+* tcc_noise
+.subckt tcc_latch A B
+.ends
