@@ -3,8 +3,10 @@
 # =============================================================================
 
 import math
+import re
 
 import numpy as np
+from pathlib import Path
 
 from . import model, spice
 from .measure import MeasureError
@@ -141,9 +143,46 @@ def dac_names():
     return [f"c_{half}{bit}_ff" for bit in range(8, -1, -1) for half in model.HALVES]
 
 
+UNIT = re.compile(r"^xc(?:(pa|pb|na|nb)(\d)|f(p|n))(?:_\d+)?$")
+
+
+def dac_units(netlist):
+    """Unit capacitor instances of the DAC, by half name (pa8, ..., fp, fn)."""
+    units, inside = {}, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "cdac"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            match = UNIT.match(words[0])
+            if match:
+                half, bit, fixed = match.groups()
+                units.setdefault(f"{half}{bit}" if half else f"f{fixed}", []).append(words[0])
+    expected = {f"{half}{bit}" for half in model.HALVES for bit in range(9)} | {"fp", "fn"}
+    if set(units) != expected:
+        raise MeasureError("DAC units not found for " + ", ".join(sorted(expected - set(units)))
+                           + " in " + str(netlist))
+    return units
+
+
+def half_sums(units):
+    """Control lines that sum each half's built unit capacitors, in fF."""
+    lines = [".control"]
+    for half, names in sorted(units.items()):
+        lines.append(f"let c_{half}_ff = 0")
+        lines += [f"let c_{half}_ff = c_{half}_ff + 1e15*@c.xdac.{name}.c1[capacitance]" for name in names]
+        lines.append(f"print c_{half}_ff")
+    lines.append(".endc")
+    return lines
+
+
 def run_dac(setup):
     deck = spice.write_deck(setup, "dac_caps", "Sugtar model: DAC half and top-plate capacitance",
-                            [spice.fixture("dac_caps")])
+                            [spice.fixture("dac_caps")] + half_sums(dac_units(setup.netlist)))
     names = dac_names() + ["c_fp_ff", "c_fn_ff", "top_p_ff", "top_n_ff"]
     return spice.need(spice.run(deck), names, deck.name)
 

@@ -277,43 +277,37 @@ def test_adc_dc_refuses_a_missing_calibration(tmp_path):
 
 # ---- Calibration with an input ---------------------------------------------------
 
-PASS = [-0.255, -0.245, -0.005, 0.005, 0.245, 0.255]
-CAL_ORDER = ["vin", "trk", "done", "cals", "cmp"] + [f"{p}{k}" for p, w in (("thr", 3), ("dup", 9), ("ddn", 9), ("code", 10)) for k in range(w)]
+CAL_ORDER = ["vin", "trk", "done", "cals", "cmp"] + [f"{p}{k}" for p, w in (("thr", 3), ("dup", 9), ("ddn", 9)) for k in range(w)]
 
 
-def cal_input_items(shifts, touched_offsets=OFFSETS):
-    first = [ideal(value) for value in PASS]
-    second = [code + shift for code, shift in zip(first, shifts)]
-    return (calibration(OFFSETS) + coded(PASS, first)
-            + calibration(touched_offsets) + coded(PASS, second))
+def cal_input_items(touched_offsets):
+    return calibration(OFFSETS) + coded([0.0], [512]) + calibration(touched_offsets)
 
 
-@pytest.mark.parametrize("shifts,worst", [([0, 1, 0, -2, 0, 0], 2), ([0, -2, 0, 1, 0, 0], 2), ([0, 0, 0, 0, 0, 0], 0)])
-def test_cal_input_takes_the_largest_shift_in_either_order(tmp_path, shifts, worst):
-    converter_record(cal_input_items(shifts)).write(tmp_path / "cal_input_wave.txt", CAL_ORDER)
-    figures, _ = cal_input_post.measure(tmp_path)
-    assert figures["code_shift_lsb"] == worst
-
-
-def test_cal_input_offset_shift(tmp_path):
-    converter_record(cal_input_items([0] * 6, [-10.5, 2.5, 13.5])).write(tmp_path / "cal_input_wave.txt", CAL_ORDER)
+@pytest.mark.parametrize("touched,worst", [([-12.5, 3.5, 8.5], 2.0), ([-10.5, 3.5, 10.5], 2.0), (OFFSETS, 0.0)])
+def test_cal_input_takes_the_largest_offset_shift_in_either_order(tmp_path, touched, worst):
+    converter_record(cal_input_items(touched)).write(tmp_path / "cal_input_wave.txt", CAL_ORDER)
     figures, notes = cal_input_post.measure(tmp_path)
-    assert figures["offset_shift_lsb"] == pytest.approx(5.0)
+    assert figures["offset_shift_lsb"] == pytest.approx(worst)
     assert "touch" in notes[2]
 
 
+def test_cal_input_known_shift(tmp_path):
+    converter_record(cal_input_items([-10.5, 2.5, 13.5])).write(tmp_path / "cal_input_wave.txt", CAL_ORDER)
+    figures, _ = cal_input_post.measure(tmp_path)
+    assert figures["offset_shift_lsb"] == pytest.approx(5.0)
+
+
 def test_cal_input_refuses_a_lost_calibration(tmp_path):
-    items = cal_input_items([0] * 6)
-    del items[9:12]
+    items = cal_input_items(OFFSETS)
+    del items[4:7]
     converter_record(items).write(tmp_path / "cal_input_wave.txt", CAL_ORDER)
     with pytest.raises(MeasureError):
         cal_input_post.measure(tmp_path)
 
 
-def test_cal_input_refuses_unpaired_inputs(tmp_path):
-    items = cal_input_items([0] * 6)
-    items[-1]["input"] = 0.3
-    converter_record(items).write(tmp_path / "cal_input_wave.txt", CAL_ORDER)
+def test_cal_input_refuses_a_garbled_record(tmp_path):
+    (tmp_path / "cal_input_wave.txt").write_text("time vin trk\n0 0 x\n")
     with pytest.raises(MeasureError):
         cal_input_post.measure(tmp_path)
 

@@ -182,3 +182,31 @@ def test_converter_deck_drops_the_netlist_blocks(tmp_path):
     assert line == f".include {tmp_path / 'converter.sp'}"
     assert "sampler.sp" not in text and "cdac.sp" not in text
     assert "analog/sugtar_core.sp" in text and "$ROOT" not in text
+
+
+# ---- DAC units --------------------------------------------------------------------
+
+def unit_netlist(path, drop=None):
+    lines = [".subckt other A B", "XCPA8_0 A B cap", ".ends", ".subckt cdac TOPP TOPN"]
+    for half in ("PA", "PB", "NA", "NB"):
+        for bit, weight in zip(range(8, -1, -1), (128, 128, 64, 32, 16, 8, 4, 2, 1)):
+            if f"{half}{bit}" != drop:
+                lines += [f"XC{half}{bit}_{index} TOPP bot cap" for index in range(weight)]
+    lines += [f"XCF{side}_{index} TOP{side} VSSA cap" for side in "PN" for index in range(3)]
+    lines += ["XMPDUPB8 a b c d pfet", ".ends cdac"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_dac_units_are_counted_by_half(tmp_path):
+    units = blocks.dac_units(unit_netlist(tmp_path / "cells.spice"))
+    assert len(units["pa8"]) == 128 and len(units["nb0"]) == 1 and len(units["fp"]) == 3
+    assert "xcpa8_0" in units["pa8"]
+    lines = blocks.half_sums(units)
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert sum(line.startswith("let c_pa8_ff = c_pa8_ff + ") for line in lines) == 128
+
+
+def test_dac_units_refuse_a_missing_half(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.dac_units(unit_netlist(tmp_path / "cells.spice", drop="NA3"))

@@ -1,10 +1,10 @@
 * ==============================================================================
 * dac_caps.sp : DAC half and top-plate capacitance
 * ==============================================================================
-* Included by the model decks after the header and the netlist. The operating
-* point gives the capacitance that the simulator built for every half, mismatch
-* included. A 1 MHz current into each top plate in turn gives the whole plate,
-* MIM, sampler, comparator gates and route estimate together.
+* Included by the model decks after the header and the netlist. A 1 MHz current
+* into each top plate in turn gives the whole plate, MIM, sampler, comparator
+* gates and route estimate together. The model's bench adds the sum of the unit
+* capacitors that the simulator built for every half, mismatch included.
 
 .csparam vdd_val={vdd}
 
@@ -52,49 +52,6 @@ IACN   0 topn dc 0 ac 0
 .control
 set num_threads=1
 op
-let c_pa8_ff = 1e15*@c.xdac.xcpa8.c1[capacitance]
-let c_pb8_ff = 1e15*@c.xdac.xcpb8.c1[capacitance]
-let c_na8_ff = 1e15*@c.xdac.xcna8.c1[capacitance]
-let c_nb8_ff = 1e15*@c.xdac.xcnb8.c1[capacitance]
-let c_pa7_ff = 1e15*@c.xdac.xcpa7.c1[capacitance]
-let c_pb7_ff = 1e15*@c.xdac.xcpb7.c1[capacitance]
-let c_na7_ff = 1e15*@c.xdac.xcna7.c1[capacitance]
-let c_nb7_ff = 1e15*@c.xdac.xcnb7.c1[capacitance]
-let c_pa6_ff = 1e15*@c.xdac.xcpa6.c1[capacitance]
-let c_pb6_ff = 1e15*@c.xdac.xcpb6.c1[capacitance]
-let c_na6_ff = 1e15*@c.xdac.xcna6.c1[capacitance]
-let c_nb6_ff = 1e15*@c.xdac.xcnb6.c1[capacitance]
-let c_pa5_ff = 1e15*@c.xdac.xcpa5.c1[capacitance]
-let c_pb5_ff = 1e15*@c.xdac.xcpb5.c1[capacitance]
-let c_na5_ff = 1e15*@c.xdac.xcna5.c1[capacitance]
-let c_nb5_ff = 1e15*@c.xdac.xcnb5.c1[capacitance]
-let c_pa4_ff = 1e15*@c.xdac.xcpa4.c1[capacitance]
-let c_pb4_ff = 1e15*@c.xdac.xcpb4.c1[capacitance]
-let c_na4_ff = 1e15*@c.xdac.xcna4.c1[capacitance]
-let c_nb4_ff = 1e15*@c.xdac.xcnb4.c1[capacitance]
-let c_pa3_ff = 1e15*@c.xdac.xcpa3.c1[capacitance]
-let c_pb3_ff = 1e15*@c.xdac.xcpb3.c1[capacitance]
-let c_na3_ff = 1e15*@c.xdac.xcna3.c1[capacitance]
-let c_nb3_ff = 1e15*@c.xdac.xcnb3.c1[capacitance]
-let c_pa2_ff = 1e15*@c.xdac.xcpa2.c1[capacitance]
-let c_pb2_ff = 1e15*@c.xdac.xcpb2.c1[capacitance]
-let c_na2_ff = 1e15*@c.xdac.xcna2.c1[capacitance]
-let c_nb2_ff = 1e15*@c.xdac.xcnb2.c1[capacitance]
-let c_pa1_ff = 1e15*@c.xdac.xcpa1.c1[capacitance]
-let c_pb1_ff = 1e15*@c.xdac.xcpb1.c1[capacitance]
-let c_na1_ff = 1e15*@c.xdac.xcna1.c1[capacitance]
-let c_nb1_ff = 1e15*@c.xdac.xcnb1.c1[capacitance]
-let c_pa0_ff = 1e15*@c.xdac.xcpa0.c1[capacitance]
-let c_pb0_ff = 1e15*@c.xdac.xcpb0.c1[capacitance]
-let c_na0_ff = 1e15*@c.xdac.xcna0.c1[capacitance]
-let c_nb0_ff = 1e15*@c.xdac.xcnb0.c1[capacitance]
-let c_fp_ff = 1e15*@c.xdac.xcfp.c1[capacitance]
-let c_fn_ff = 1e15*@c.xdac.xcfn.c1[capacitance]
-print c_pa8_ff c_pb8_ff c_na8_ff c_nb8_ff c_pa7_ff c_pb7_ff c_na7_ff c_nb7_ff
-print c_pa6_ff c_pb6_ff c_na6_ff c_nb6_ff c_pa5_ff c_pb5_ff c_na5_ff c_nb5_ff
-print c_pa4_ff c_pb4_ff c_na4_ff c_nb4_ff c_pa3_ff c_pb3_ff c_na3_ff c_nb3_ff
-print c_pa2_ff c_pb2_ff c_na2_ff c_nb2_ff c_pa1_ff c_pb1_ff c_na1_ff c_nb1_ff
-print c_pa0_ff c_pb0_ff c_na0_ff c_nb0_ff c_fp_ff c_fn_ff
 
 * ---- Whole top plates ------------------------------------------------------------
 ac lin 1 1meg 1meg

@@ -1,51 +1,38 @@
 # =============================================================================
-# cal_input_post.py : codes after calibrations with and without input
+# cal_input_post.py : offsets stored with and without input
 # =============================================================================
 
 import sys
 
 from . import MeasureError
-from .adc_dc_post import calibration_offsets, conversions, thresholds_mv
+from .adc_dc_post import calibration_offsets, thresholds_mv
 from .bench import logic_level, main
 from .waves import read_table
 
-PASS_INPUTS = 6
-INPUT_MATCH = 1e-3
 
-
-def passes(found):
-    """The codes of the two passes, paired by input."""
-    if len(found) != 2 * PASS_INPUTS:
-        raise MeasureError(f"{len(found)} codes, {2 * PASS_INPUTS} expected")
-    pairs = list(zip(found[:PASS_INPUTS], found[PASS_INPUTS:]))
-    for first, second in pairs:
-        if abs(first["input"] - second["input"]) > INPUT_MATCH:
-            raise MeasureError(f"pass inputs differ: {first['input']:+.4f} V against {second['input']:+.4f} V")
-    return pairs
+def offset_shift(quiet, touched):
+    """Largest change of a stored offset between two calibrations, in LSB."""
+    if len(quiet) != 3 or len(touched) != 3:
+        raise MeasureError(f"{len(quiet)} and {len(touched)} calibration conversions, 3 and 3 expected")
+    thresholds_mv(quiet), thresholds_mv(touched)
+    return max(abs(second - first) for (_, first), (_, second) in zip(quiet, touched))
 
 
 def measure(folder):
     names = ["time", "vin", "trk", "done", "cals", "cmp"]
-    names += [f"{prefix}{k}" for prefix, width in (("thr", 3), ("dup", 9), ("ddn", 9), ("code", 10)) for k in range(width)]
+    names += [f"{prefix}{k}" for prefix, width in (("thr", 3), ("dup", 9), ("ddn", 9)) for k in range(width)]
     table = read_table(folder / "cal_input_wave.txt", names)
     level = logic_level(table["trk"], "TRK")
 
     offsets = calibration_offsets(table, level)
     if len(offsets) != 6:
         raise MeasureError(f"{len(offsets)} calibration conversions, 6 expected")
-    quiet, touched = thresholds_mv(offsets[:3]), thresholds_mv(offsets[3:])
-    notes = [f"threshold {name}: {quiet[name]:+.2f} mV with zero input, {touched[name]:+.2f} mV with the touch edge"
-             for name in quiet]
-
-    shift = 0
-    for first, second in passes(conversions(table, level)):
-        shift = max(shift, abs(second["code"] - first["code"]))
-        notes.append(f"input {first['input']:+.4f} V  codes {first['code']:4d} {second['code']:4d}")
-    figures = {
-        "code_shift_lsb": shift,
-        "offset_shift_lsb": max(abs(b - a) for (_, a), (_, b) in zip(offsets[:3], offsets[3:])),
-    }
-    return figures, notes
+    quiet, touched = offsets[:3], offsets[3:]
+    shift = offset_shift(quiet, touched)
+    quiet_mv, touched_mv = thresholds_mv(quiet), thresholds_mv(touched)
+    notes = [f"threshold {name}: {quiet_mv[name]:+.2f} mV with zero input, {touched_mv[name]:+.2f} mV with the touch edge"
+             for name in quiet_mv]
+    return {"offset_shift_lsb": shift}, notes
 
 
 if __name__ == "__main__":
