@@ -249,20 +249,21 @@ offset as eight.
    :start-after: .. begin-converter
    :end-before: .. end-converter
 
-The two pictures below are drawn by the model's own plot script from its run
-at tt_1v80_27c.
+The two pictures below are drawn by the model's own plot script
+(``sugtar/model_plots.py``) from the ``model_enob`` run of mismatch sample 1
+at tt_1v80_27c in the CI run of commit 6748d2d.
 
 .. figure:: plots/model_spectrum_tt.png
    :width: 640
 
-   Output spectrum of the calibrated model at tt_1v80_27c, from the model's
-   run at that corner (model).
+   Output spectrum of the calibrated model at tt_1v80_27c, mismatch sample 1,
+   4096 points of a 0.95 Vpp, 968.26 kHz sine (model).
 
-.. figure:: plots/model_dnl_inl_tt.png
+.. figure:: plots/model_linearity_tt.png
    :width: 640
 
-   DNL and INL of the calibrated model at tt_1v80_27c, from the model's run
-   at that corner (model).
+   DNL and INL of the calibrated model at tt_1v80_27c, mismatch sample 1,
+   from the noise-free transfer (model).
 
 4.2 Comparator
 --------------

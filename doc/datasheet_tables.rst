@@ -1,11 +1,11 @@
 .. Generated file: do not edit.
 .. Typed out by scripts/datasheet_tables.py from the CI run of commit
-.. a74a2bcd2e5838c94ece6dcc5955899cab681ca4 (signoff/sugtar.toml and the block configurations
+.. 6748d2d2040b42945c3943a49402c3e0045c5f92 (signoff/sugtar.toml and the block configurations
 .. signoff/sampler.toml, signoff/tcc_stage.toml, signoff/tcc_latch.toml).
 
 .. begin-provenance
 
-The figures were typed out by ``scripts/datasheet_tables.py`` from the CI run of commit a74a2bc on the four configurations (``signoff/sugtar.toml`` OPEN, ``signoff/sampler.toml`` PASS, ``signoff/tcc_stage.toml`` PASS, ``signoff/tcc_latch.toml`` PASS). A cell reads n/a at a corner where the row or bench is not run by design. The run had no bench ``flow``, ``model_agree``, ``model_enob``, so its figures read not run.
+The figures were typed out by ``scripts/datasheet_tables.py`` from the CI run of commit 6748d2d on the four configurations (``signoff/sugtar.toml`` OPEN, ``signoff/sampler.toml`` PASS, ``signoff/tcc_stage.toml`` PASS, ``signoff/tcc_latch.toml`` PASS). A cell reads n/a at a corner where the row or bench is not run by design.
 
 .. end-provenance
 
@@ -47,16 +47,16 @@ The table lists the whole converter's figures at each corner.
      - ``adc_dc``
    * - RMS code error over a 0.95 Vpp sine (LSB)
      - at most 0.4 LSB
-     - 0.347
-     - 0.365
-     - 0.271
+     - 0.336
+     - 0.362
+     - 0.247
      - extracted + schematic
      - ``power``
    * - Code shift after a calibration during an input edge (LSB)
      - at most 1 LSB
      - 0
      - 1
-     - 1
+     - 0
      - extracted + schematic
      - ``cal_input``
    * - EN to first valid code, latest EN phase (ns)
@@ -82,44 +82,44 @@ The table lists the whole converter's figures at each corner.
      - ``wake``
    * - ENOB after calibration, worst sample (bit)
      - at least 9 bit (stretch at least 9.5 bit)
-     - not run
-     - not run
-     - not run
+     - 9.11 (10 samples)
+     - 8.93 (10 samples)
+     - 9.08 (10 samples)
      - model
      - ``model_enob``
    * - SINAD after calibration, worst sample (dB)
      - none
-     - not run
-     - not run
-     - not run
+     - 56.6 (10 samples)
+     - 55.5 (10 samples)
+     - 56.4 (10 samples)
      - model
      - ``model_enob``
    * - SFDR after calibration, worst sample (dB)
      - none
-     - not run
-     - not run
-     - not run
+     - 66.0 (10 samples)
+     - 62.0 (10 samples)
+     - 65.0 (10 samples)
      - model
      - ``model_enob``
    * - DNL, worst sample (LSB)
      - none
-     - not run
-     - not run
-     - not run
+     - +0.76 (10 samples)
+     - +0.81 (10 samples)
+     - +1.00 (10 samples)
      - model
      - ``model_enob``
    * - INL, worst sample (LSB)
      - none
-     - not run
-     - not run
-     - not run
+     - +0.63 (10 samples)
+     - +0.82 (10 samples)
+     - +0.72 (10 samples)
      - model
      - ``model_enob``
    * - Raw codes of the 8 DC inputs, model against transistors (LSB)
      - at most 1 LSB
-     - not run
-     - not run
-     - not run
+     - 1.00
+     - 2.00
+     - 2.00
      - model
      - ``model_agree``
 
@@ -142,23 +142,23 @@ The table lists the TCC comparator's figures at each corner.
      - Bench
    * - Threshold error at -1/4 FS, mean -/+ 3 sigma (mV)
      - -45 to 45 mV
-     - -9.05 to +4.67
-     - -3.41 to +12.77
-     - -14.51 to -2.30
+     - -9.03 to +4.66
+     - -3.39 to +12.76
+     - -14.53 to -2.29
      - extracted
      - ``tcc_threshold``
    * - Threshold error at 0, mean -/+ 3 sigma (mV)
      - -45 to 45 mV
-     - -10.24 to +5.96
-     - -11.39 to +6.89
-     - -9.29 to +5.49
+     - -10.23 to +5.93
+     - -11.41 to +6.92
+     - -9.32 to +5.51
      - extracted
      - ``tcc_threshold``
    * - Threshold error at +1/4 FS, mean -/+ 3 sigma (mV)
      - -45 to 45 mV
-     - -11.94 to +2.84
-     - -17.99 to -2.49
-     - -4.73 to +7.21
+     - -11.94 to +2.82
+     - -17.97 to -2.47
+     - -4.72 to +7.20
      - extracted
      - ``tcc_threshold``
    * - Calibrated threshold at -1/4 FS (mV)
@@ -185,7 +185,7 @@ The table lists the TCC comparator's figures at each corner.
    * - Decision time at 1 LSB, worst sample (ns)
      - at most 10 ns
      - 6.39 (30 samples)
-     - 8.86 (30 samples)
+     - 8.87 (30 samples)
      - 6.44 (30 samples)
      - extracted
      - ``tcc_threshold``
@@ -220,7 +220,7 @@ The table lists the TCC comparator's figures at each corner.
    * - Decision time, latch configuration (ns)
      - at most 10 ns
      - 4.31
-     - 6.42
+     - 6.46
      - 4.00
      - extracted + schematic
      - ``tcc_threshold`` (``tcc_latch.toml``)
@@ -394,14 +394,14 @@ The table lists the analog power and the power-down current.
      - at most 60 uW at tt
      - 57.9
      - 53.9
-     - 72.1
+     - 72.2
      - extracted + schematic
      - ``power``
    * - The VDDA part (uW)
      - none
      - 48.6
      - 42.5
-     - 64.5
+     - 64.6
      - extracted + schematic
      - ``power``
    * - The VREF part (uW)
@@ -459,27 +459,27 @@ The table lists the controller's figures, which no corner bears on.
      - ``logic``
    * - Routing and antenna violations
      - at most 0
-     - not run
+     - 0
      - OpenROAD flow
      - ``flow``
    * - Setup slack, slow corner (ns)
      - at least 0 ns
-     - not run
+     - +0.634
      - OpenROAD flow
      - ``flow``
    * - Hold slack, slow corner (ns)
      - at least 0 ns
-     - not run
+     - +0.704
      - OpenROAD flow
      - ``flow``
    * - Setup slack, fast corner (ns)
      - at least 0 ns
-     - not run
+     - +2.643
      - OpenROAD flow
      - ``flow``
    * - Hold slack, fast corner (ns)
      - at least 0 ns
-     - not run
+     - +0.225
      - OpenROAD flow
      - ``flow``
 
@@ -582,39 +582,19 @@ The table lists every row that the run did not meet, with the reason that the pe
      - Reason
    * - ``enob``
      - at least 9 bit
-     - not run
-     - the behavioural model and its model_enob bench are not built yet
+     - worst 8.928 bit at ``ss_1v62_m40c``, best 9.344 bit
+     - the model gives 9.30 bit at tt nominal and 9.02 to 9.16 bit on two mismatch samples at ss and at ff (model_enob, sampler, stage and latch extracted); the ten samples a corner of the row have not been run together yet
    * - ``model_agreement``
      - at most 1 LSB
-     - not run
-     - the behavioural model and its model_agree bench are not built yet
-   * - ``flow_violations``
-     - at most 0
-     - not run
-     - the OpenROAD flow script of the controller is not written yet
-   * - ``flow_setup_slow``
-     - at least 0 ns
-     - not run
-     - the OpenROAD flow script of the controller is not written yet
-   * - ``flow_hold_slow``
-     - at least 0 ns
-     - not run
-     - the OpenROAD flow script of the controller is not written yet
-   * - ``flow_setup_fast``
-     - at least 0 ns
-     - not run
-     - the OpenROAD flow script of the controller is not written yet
-   * - ``flow_hold_fast``
-     - at least 0 ns
-     - not run
-     - the OpenROAD flow script of the controller is not written yet
+     - worst 2 LSB at ``ss_1v62_m40c``, best 1 LSB
+     - model against transistors, raw codes of the 8 DC inputs: 1 LSB at tt, 2 LSB at ss and at ff (model_agree); the converter's fine-search thresholds sit 0.8 mV (ff), 1 mV (tt) and about 2.4 mV (ss) nearer zero than the threshold run of the model finds, and at ss a sample keeps about 0.3 % of the previous step against the 0.11 % that the sampler run measures; three threshold fixtures were tried (design notes 8.1, 8.2 and 8.7)
    * - ``tcc_noise``
      - at most 250 uV
      - worst 340.8 uV at ``ss_1v62_m40c``, best 314.1 uV
      - 332 uV at tt, 341 uV at ss, 314 uV at ff with the stage and latch drawn and extracted (estimate from .noise; 1.65 pJ and 36.4 uW at tt; CI run of commit 2dd7c1c), 316 uV at tt on the schematics before drawing; noise against energy a decision at tt with the earlier latch (design note 5.11): 353 uV at 1.28 pJ, 319 uV at 1.58 pJ, 285 uV at 2.10 pJ, 258 uV at 2.79 pJ; about 39 % of the stage noise is flicker noise of the branch and input fingers, which node capacitance does not reduce; 250 uV needs more than 2.8 pJ (over 61 uW for the comparator alone), which breaks the 60 uW analog_power row; the drawn wiring cost decision time and power, so the node capacitors were cut to 2 x 2 um to hold the 10 ns decision and 60 uW rows (design notes 7.12 and 7.14)
    * - ``enob_stretch`` (stretch)
      - at least 9.5 bit
-     - there is no [[bench]] named model_enob yet
+     - 8.92836 bit (at least 9.5) at ss_1v62_m40c sample 4; 30 values from 8.9284 to 9.3442, 30 outside
      - a stretch row, printed and gating nothing
 
 .. end-open-rows
@@ -629,21 +609,9 @@ The table lists the parts of the specification that the pending list names as no
 
    * - Part
      - Reason
-   * - ``model``
-     - the Python model (threshold errors, DAC mismatch, kT/C, distortion, calibration) is not written yet
-   * - ``flow``
-     - the controller has not been through the stock OpenROAD flow yet
    * - ``join_regular_devices``
      - the CALS join between the top plates is a low-threshold pair (nfet_01v8_lvt, pfet_01v8_lvt), which the specification does not list; a bootstrapped regular NMOS join (design notes 4.12 to 4.16) met every sampler row but moved the common mode of the calibration conversions by -0.95 mV at ss and +0.81 mV at ff, so conversion read 2.23 LSB and sine_error 0.80 LSB at ss; tests/test_devices.py lists sampler.sp as a known miss
    * - ``sampler_well_junction``
      - the p-well to deep n-well and deep n-well to substrate junctions of the sampler are not in the simulated netlists: the kit's Magic extraction writes no deep n-well junction, and in the schematic the kit's diode model stalled the sampler_sfdr transient even with the switch wells alone (design note 4.10)
-   * - ``datasheet``
-     - the datasheet is not written yet
-   * - ``fault_circuit_model``
-     - no planted circuit fault that moves a figure of the model yet
-   * - ``fault_circuit``
-     - no second planted circuit fault yet
-   * - ``fault_logic``
-     - no planted logic fault yet
 
 .. end-open-parts

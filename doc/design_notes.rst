@@ -118,7 +118,7 @@ Fix
    ``signoff``, which copies the built controller into each run folder.
 
 2.5 First conversion after wake at a lower common mode
------------------------------------------------------
+------------------------------------------------------
 
 Failed
    A 0.95 Vpp sine converted after a calibration started at wake gave 9.19
@@ -204,11 +204,43 @@ Cause
    time. The block configurations add about 150 s around the converter's.
 
 Fix
-   Not found yet. A 100 ps step ceiling took ``tcc_threshold`` to a third of
-   its time with the same thresholds. In ``power`` a 0.5 ns ceiling saved no
-   time at tt and moved ``sine_error`` from 0.36 to 0.50 LSB, and KLU in a
-   copy of ``wake`` saved no time (3 min 48 s against 3 min 54 s at tt), so
-   both were dropped.
+   A 100 ps step ceiling took ``tcc_threshold`` to a third of its time with
+   the same thresholds. In ``power`` a 0.5 ns ceiling saved no time at tt and
+   moved ``sine_error`` from 0.36 to 0.50 LSB, and KLU in a copy of ``wake``
+   saved no time (3 min 48 s against 3 min 54 s at tt), so both were dropped.
+   The model's two benches then added about 40 CPU minutes. A 1.3 us copy of
+   ``wake`` at tt showed where the time goes: 70 % in loading the devices,
+   and 14 % of the run in the DAC's 4058 unit capacitors (note 6.3). The
+   trapezoidal rule took 13 % less, and was not taken because every figure
+   of the converter would move. These changes brought CI to 1639 s on commit
+   6748d2d:
+
+   - ``tcc_threshold`` searches each threshold in ten runs over +/-50 mV
+     (0.1 mV), and the common-mode shift is measured by ``model_enob``
+     instead (15 s a sample against 26 s).
+   - ``power`` converts a 16-sample sine (bin 7, 875 kHz) instead of 32
+     samples (about 500 s a run against 1100 s). ``sine_error`` read
+     0.362 LSB at ss against 0.365 LSB.
+   - ``cal_input`` compares the offsets that the two calibrations store
+     instead of converting six inputs after each (174 s at ss against
+     665 s), with the same thresholds at ss.
+   - The project rows with the longest runs come first, since the runs start
+     in row order, and the three block configurations run beside the
+     converter's on two cores.
+
+3.4 Sign-off run not tied to its commit
+---------------------------------------
+
+Failed
+   The datasheet's tables could not name the commit that a sign-off run
+   folder came from.
+
+Cause
+   ``report.json`` holds hashes of the input files but not the commit.
+
+Fix
+   ``scripts/datasheet_tables.py`` takes the commit as an argument and checks
+   the hashes of the run's inputs against that commit's files.
 
 4. Sampler
 ==========
@@ -409,7 +441,7 @@ Fix
    the well nodes, and stay listed as pending.
 
 4.11 Stress over the limit at the cold crossings
------------------------------------------------
+------------------------------------------------
 
 Failed
    ``make crossings`` read ``sampler_stress`` at 53.1 mV at ff, 1.98 V,
@@ -556,7 +588,7 @@ Fix
    ``powerdown`` at ff, 1.98 V, 85 C reads 507 nA (``build/kpd_ff``).
 
 4.16 Bootstrapped join off balance at ss and ff
----------------------------------------------
+-----------------------------------------------
 
 Failed
    With the bootstrapped join of notes 4.12 to 4.15 and the DAC allowance set
@@ -815,6 +847,25 @@ Fix
    ``tcc_noise`` gives 316.4 uV, a gain of 6.20 and 1.50 pJ (33.0 uW) at tt.
    With 30 mismatch samples at ss the slowest decision is 9.01 ns and the
    threshold errors reach +20.2, +11.2 and -20.1 mV at 3 sigma.
+
+5.13 Kept thresholds move with the supply
+-----------------------------------------
+
+Failed
+   A kept quarter threshold moves by half an LSB (0.49 mV) for 35 mV of VDDA
+   near the top of the supply range, and for 8 C of temperature near -40 C
+   (``make cal_drift`` on commit 243557a, ``tcc_threshold`` at tt with
+   nominal devices, stage and latch extracted). Its stored offset then no
+   longer matches, and every code through it moves one for one.
+
+Cause
+   Not analysed. The -1/4 and +1/4 thresholds move in opposite directions,
+   which points at the operating point of the branch pairs against the input
+   pair moving with VDDA.
+
+Fix
+   None in the circuit. The datasheet gives the hub a rule for raising CAL
+   again after such a move.
 
 6. Capacitor DAC
 ================
@@ -1183,3 +1234,135 @@ Fix
    Wiring is read from the netlist that ``signoff run --only pex`` writes in
    ``build/signoff/tcc_stage/netlists/``, or after a fresh ``signoff
    extract``.
+
+
+8. Model
+========
+
+8.1 Raw codes far from the transistors' with single-decision thresholds
+-----------------------------------------------------------------------
+
+Failed
+   With thresholds from a single decision after the operating point, the
+   model's raw codes of the 8 DC inputs missed the whole converter's by up to
+   10 LSB at tt.
+
+Cause
+   In the converter a fine decision follows other decisions, with the
+   comparator's floating tail near 0.44 V rather than 0.71 V, VRL from the
+   reference generator at 781 mV rather than 800 mV, and floating top plates.
+
+Fix
+   ``benches/model/thresholds.sp`` runs the reference generator and the clock
+   gate, feeds the top plates through 1 Gohm and searches the decision that
+   follows another at the same threshold. The codes then agree to 1 LSB at tt.
+
+8.2 C1 put -0.005 V in the wrong quarter
+----------------------------------------
+
+Failed
+   With the fine-search mid threshold (-3.7 mV) the model sent the -0.005 V
+   input to the low quarter, where the transistor C1 decided high at about
+   -4.7 mV.
+
+Cause
+   C1 is the first decision after six idle clocks of the comparator, and its
+   threshold differs from that of a decision that follows another.
+
+Fix
+   The model keeps a separate C1 threshold from the single-decision search.
+
+8.3 DNL of 0.79 LSB with nominal devices
+----------------------------------------
+
+Failed
+   The model's DNL read 0.79 LSB at code 505 at tt with nominal devices.
+
+Cause
+   A noise-free calibration puts every offset on a whole LSB, so the step
+   where the kept threshold changes is off by up to one LSB.
+
+Fix
+   DNL and INL use the offsets of the sine test's calibration, which carries
+   the comparator noise (0.04 LSB at tt).
+
+8.4 Switching one error term off moved the others
+-------------------------------------------------
+
+Failed
+   Switching kT/C off moved ENOB by 0.14 bit, through the comparator noise.
+
+Cause
+   Both noise sources drew from one random stream, so removing one re-drew
+   the other.
+
+Fix
+   Separate fixed-seed streams for the comparator and for the sampled noise.
+
+8.5 Sampler gain wrong from the tone fit
+----------------------------------------
+
+Failed
+   The DC gain inferred from a tone was 0.9986, where the converter showed
+   0.9998.
+
+Cause
+   A first-order track does not explain the tone's loss.
+
+Fix
+   Two settled levels of +/-0.45 V give the gain, offset and memory, and one
+   unread tone slot keeps the last level's step out of the harmonic fit,
+   which had read an HD3 of -85 dB.
+
+8.6 Model bench over its CPU aim
+--------------------------------
+
+Failed
+   ``model_enob`` took 65 to 72 s of CPU a run against an aim of 60 s.
+
+Cause
+   Longer threshold searches, and the whole ``tcc_noise`` deck (13 s).
+
+Fix
+   Search steps of 7, 6 and 7 with the shift search centred on 1.8 mV/mV, and
+   the noise estimate at THR 000 alone (54 to 58 s a run).
+
+8.7 Model agreement missed at ss and ff
+---------------------------------------
+
+Failed
+   ``model_agree`` read 2 LSB at ss and at ff against 1 LSB, and 1 LSB at tt.
+
+Cause
+   The whole converter's fine decisions place its low and high thresholds
+   0.8 mV (ff), 1 mV (tt) and about 2.4 mV (ss) nearer zero than the
+   ``thresholds`` run finds them. At ss the track starts behind the DAC's
+   return to reset, so a sample keeps about 0.3 % of the step before it, where
+   ``sampler_held`` finds 0.11 %.
+
+Fix
+   Not found. Three decisions instead of two in the threshold search brought
+   ss 0.75 mV closer at 13 s more CPU a run, which the CI time does not allow.
+   The row stays pending.
+
+8.8 ENOB under 9.0 bit in two mismatch samples
+----------------------------------------------
+
+Failed
+   ``model_enob`` gave 8.93 bit at ss sample 4 and 9.00 bit at ss sample 8,
+   against 9.0 bit, and 9.08 to 9.34 bit in the other 28 samples of the row
+   (CI run of commit 6748d2d).
+
+Cause
+   The comparator noise (340 uV at ss, an estimate from ``.noise``, against
+   the 250 uV budget). Without it the worst sample gives 9.74 bit, and at
+   250 uV 9.42 bit (``python3 -m sugtar.model_budget`` and the model with
+   ``noise_uv`` set, on the run's ``model.json``). The same noise leaves a
+   residue in the offsets of a CAL_AVG = 8 calibration, which moves the two
+   halves of the code range against each other. That residue changes from
+   one sample to the next with the noise draws, so the ENOB of a sample moves
+   by up to 0.25 bit for a change of noise under 1 uV.
+
+Fix
+   None yet. The row follows the ``tcc_noise`` row (note 5.11), and both
+   stay pending.

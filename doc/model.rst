@@ -69,8 +69,8 @@ source off leaves the other's draws unchanged.
 The decks are in ``benches/model/``. Each is included after the corner's
 header and netlist, in which the sampler, the TCC stage and the TCC latch are
 extracted and the DAC, reference generator and clock gate are schematics. The
-table lists the fixture of each run and its CPU time in the tt run of
-section 4.
+table lists the fixture of each run and its CPU time in mismatch sample 1
+at tt of the CI run in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -81,19 +81,20 @@ section 4.
    * - ``sampler_held``
      - sampler through 1 kohm, 13 MIM plates a side and a 46 fF gate stand-in
        on each top plate, TRK 93.75 ns in 187.5 ns slots
-     - 5.8 s
+     - 6.3 s
    * - ``thresholds``
      - stage, latch, reference generator and clock gate as in the core, top
        plates of 13 MIM plates fed through 1 Gohm so that the comparator's
        kickback stays on them, TRK falling 15.6 ns before the first decision
-     - 42.2 s
+     - 44.1 s
    * - ``dac_caps``
      - DAC, sampler in hold, stage and latch in reset, route estimates of the
-       core; operating point and a 1 MHz AC run
-     - 1.3 s
+       core; operating point, the sum of each half's unit capacitors and a
+       1 MHz AC run
+     - 3.0 s
    * - ``comparator_noise``
      - the ``tcc_noise`` fixture and method at THR 000 alone
-     - 4.5 s
+     - 3.7 s
 
 The threshold search is by count: a single decision 40 mV either side of the
 ideal in 7 steps, the same 10 mV of common mode higher 8 mV either side of the
@@ -120,167 +121,107 @@ converted in that order.
 4. Results
 ==========
 
-The table lists what ``model_enob`` printed in runs through ``signoff sim``
-on a scratch configuration that includes ``signoff/sugtar.toml`` (model;
-sampler, stage and latch extracted, other blocks schematic): tt with nominal
-devices, and mismatch samples 1 and 2 at ss and ff. The 10 samples at each
-corner of the ``enob`` row were not run. CPU is the bench's own count of its
-ngspice runs, on a machine that other jobs shared.
+The table lists what ``model_enob`` printed in the CI run of commit 6748d2d
+(model; sampler, stage and latch extracted, other blocks schematic), over the
+10 mismatch samples of the ``enob`` row at each corner. CPU is the bench's own
+count of its ngspice runs, on the 8 cores that the rest of the run shared.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, sample
-     - ENOB (bit)
-     - SINAD (dB)
-     - SFDR (dB)
-     - DNL (LSB)
-     - INL (LSB)
+   * - Corner
+     - ENOB, least / median / most (bit)
+     - SINAD, least (dB)
+     - SFDR, least (dB)
+     - DNL, INL, most (LSB)
+     - Noise (uV rms, estimate)
      - CPU (s)
-   * - tt, nominal
-     - 9.298
-     - 57.73
-     - 81.4
-     - 0.04
-     - 0.04
-     - 53.8
-   * - ss, sample 1
-     - 9.114
-     - 56.62
-     - 66.7
-     - 0.32
-     - 0.80
-     - 55.4
-   * - ss, sample 2
-     - 9.159
-     - 56.90
-     - 69.9
-     - 0.60
-     - 0.65
-     - 54.6
-   * - ff, sample 1
-     - 9.163
-     - 56.92
-     - 67.5
-     - 0.35
-     - 0.83
-     - 57.6
-   * - ff, sample 2
-     - 9.015
-     - 56.03
-     - 64.3
-     - 0.65
-     - 1.00
-     - 54.3
+   * - tt_1v80_27c
+     - 9.108 / 9.255 / 9.322
+     - 56.59
+     - 66.0
+     - 0.76, 0.63
+     - 331 to 335
+     - 57 to 69
+   * - ss_1v62_m40c
+     - 8.928 / 9.245 / 9.281
+     - 55.51
+     - 62.0
+     - 0.81, 0.82
+     - 340 to 344
+     - 62 to 66
+   * - ff_1v98_85c
+     - 9.085 / 9.273 / 9.344
+     - 56.45
+     - 65.0
+     - 1.00, 0.72
+     - 307 to 319
+     - 52 to 62
 
-The same runs printed these parameters.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt, nominal
-     - ss, samples 1 and 2
-     - ff, samples 1 and 2
-   * - low, mid, high threshold error (mV)
-     - -12.06, -3.69, +2.81
-     - -4.56, -1.81, -5.31; -8.56, -8.31, -7.19
-     - -21.69, -2.19, +10.06; -23.19, -5.31, +10.19
-   * - mid threshold error at C1 (mV)
-     - -6.56
-     - -3.44; -9.69
-     - -5.31; -8.44
-   * - common-mode shift, low, mid, high (mV/mV)
-     - +1.84, +0.01, -1.84
-     - +1.96, +0.01, -1.91; +1.94, +0.04, -1.91
-     - +1.74, +0.01, -1.71; +1.76, +0.01, -1.76
-   * - comparator noise (uV rms, estimate)
-     - 332.3
-     - 340.8; 339.5
-     - 319.4; 318.2
-   * - top plates (pF)
-     - 10.16, 10.16
-     - 12.77, 12.78; 12.82, 12.81
-     - 7.95, 7.96; 7.99, 7.98
-   * - LSB against VREF/1024 (%)
-     - -0.34
-     - -0.12; -0.42
-     - -0.69; -1.02
-   * - sampler gain, memory
-     - 0.99919, 2.7e-4
-     - 0.99965, 1.13e-3; 0.99973, 1.13e-3
-     - 0.99890, 1.0e-4; 0.99904, 1.0e-4
-   * - sampler HD2, HD3 (dB)
-     - -100.8, -99.9
-     - -91.1, -84.4; -97.3, -86.3
-     - -102.1, -106.1; -94.5, -105.9
-   * - held and joined common mode (mV from VCM)
-     - -1.69, -1.78
-     - -1.62, -1.62; -1.67, -1.73
-     - -2.01, -2.14; -2.09, -2.24
+Two samples at ss miss the 9.0 bit of the row: sample 4 (8.928 bit) and
+sample 8 (8.996 bit). The same runs printed the block parameters. The
+common-mode shift of the low threshold lay between +1.81 and +1.86 mV/mV at
+tt, +1.91 and +1.96 at ss and +1.71 and +1.79 at ff, and that of the high
+threshold was its mirror within 0.05 mV/mV. Each top plate held 10.16 pF at
+tt, 12.78 pF at ss and 7.96 pF at ff, and the LSB lay within 0.70 % of
+VREF/1024.
 
 ``python3 -m sugtar.model_budget RUN_FOLDER`` rebuilds the model from a run's
-``model.json`` and gives its ENOB with each error term switched off in turn.
-The table lists it for the runs above. The terms interact: in a mismatch
-sample the DAC, the common-mode shift and the calibration residue move the two
-halves of the code range against each other, so removing one of them can
-lower the ENOB.
+``model.json`` and gives its ENOB with each error term switched off in turn,
+with the same seeds. The table lists it for the two samples under 9.0 bit and
+the least one at tt, all from that CI run. The terms interact: in a mismatch
+sample the DAC, the common-mode shift and the calibration residue move the
+two halves of the code range against each other, so removing one of them can
+raise another's share.
 
 .. list-table::
    :header-rows: 1
 
    * - Switched off
-     - tt
-     - ss 1
-     - ss 2
-     - ff 1
-     - ff 2
+     - ss sample 4
+     - ss sample 8
+     - tt sample 6
    * - nothing
-     - 9.298
-     - 9.114
-     - 9.159
-     - 9.163
-     - 9.015
+     - 8.928
+     - 8.996
+     - 9.108
    * - comparator noise
-     - 9.922
-     - 9.598
-     - 9.650
-     - 9.244
-     - 9.308
+     - 9.740
+     - 9.841
+     - 9.890
    * - kT/C
-     - 9.304
-     - 9.114
-     - 9.160
-     - 9.169
-     - 9.009
+     - 8.926
+     - 9.243
+     - 9.104
    * - DAC mismatch
-     - 9.298
-     - 9.286
-     - 9.277
-     - 9.082
-     - 9.337
+     - 9.197
+     - 9.017
+     - 9.097
    * - threshold errors
-     - 9.289
-     - 9.121
-     - 9.062
-     - 9.014
-     - 8.861
+     - 9.214
+     - 9.250
+     - 9.282
    * - common-mode shift
-     - 9.308
-     - 9.228
-     - 9.229
-     - 9.236
-     - 9.289
+     - 9.211
+     - 9.259
+     - 9.291
    * - sampler distortion
-     - 9.297
-     - 9.133
-     - 9.166
-     - 9.164
-     - 9.013
+     - 8.946
+     - 9.024
+     - 9.110
+
+The comparator noise costs most in every sample. With the noise of ss
+sample 4 set to the 250 uV of the budget, and every other figure of that
+run kept, the model gives 9.42 bit (9.30 bit at 300 uV). The row therefore
+follows the comparator noise row, ``tcc_noise``, which is pending. The large
+swing of sample 8 when kT/C is removed comes from the calibration: with
+340 uV of noise, eight conversions leave a residue in each stored offset
+that changes with the draws, and it moves the two halves of the code range
+against each other.
 
 ``python3 -m sugtar.model_plots RUN_FOLDER doc/plots tt`` draws the output
-spectrum and the DNL and INL of a run. The pictures below are from the tt run
-above.
+spectrum and the DNL and INL of a run. The pictures below are from mismatch
+sample 1 at tt in that CI run.
 
 .. image:: plots/model_spectrum_tt.png
 
@@ -295,8 +236,8 @@ code rounded down, which the bench checks for every conversion. It reads each
 raw code from THR, DUP/DDN and CMP, runs the block runs above at the same
 corner with nominal devices, and converts the same inputs in the same order
 with the model's noise off. The table lists the raw codes of the runs made
-through ``signoff sim`` (transistors: sampler, stage and latch extracted,
-other blocks schematic, controller RTL in Icarus).
+in the CI run of commit 6748d2d (transistors: sampler, stage and latch
+extracted, other blocks schematic, controller RTL in Icarus).
 
 .. list-table::
    :header-rows: 1
@@ -372,8 +313,8 @@ other blocks schematic, controller RTL in Icarus).
      - 2
      - 
 
-The whole-converter run took 175 s of CPU at tt (213 s at ss, 206 s at ff)
-and the bench 236 s in all at tt.
+In that run the whole converter took 239 s of CPU at tt (242 s at ss, 239 s
+at ff) and the bench about 300 s in all at each corner.
 At ss and ff the row is missed by one LSB. The top plates' difference at the
 last decisions of the whole converter places its low and high thresholds
 0.8 mV (ff), 1 mV (tt) and about 2.4 mV (ss) nearer zero than the

@@ -14,11 +14,16 @@ SystemVerilog. The sampler, the TCC stage and the TCC latch are drawn by
 klayout.db scripts, pass the kit's DRC decks and LVS, and stand in every bench
 as their extracted netlists (capacitance only). The DAC, the reference and the
 clock gate are still schematics with estimated route loads. The whole converter
-calibrates and converts at the three corners, with and without mismatch. The
-comparator's noise estimate is still above its budget, the calibration join
-between the top plates is still a low-threshold pair, which the specification
-does not list, and the model, the controller's flow and the datasheet are not
-built yet (all in `signoff/pending`).
+calibrates and converts at the three corners, with and without mismatch. A
+behavioural model takes its parameters from block runs at each corner and
+mismatch sample and gives the ENOB, the controller goes through the stock
+OpenROAD flow, and four planted faults are caught in every CI run. The
+datasheet is [`doc/datasheet.rst`](doc/datasheet.rst). The comparator's noise
+estimate is still above its budget, which holds the model's ENOB under 9.0 bit
+in two of its 30 samples, the model agrees with the transistors to 2 LSB
+where 1 LSB is asked, and the calibration join between the top plates is
+still a low-threshold pair, which the specification does not list (all in
+`signoff/pending`).
 
 ## 1. Block diagram
 
@@ -64,34 +69,41 @@ CAL must be raised again.
 ## 3. Results
 
 The figures below come from one CI run, `.ci/run` on a clean clone of commit
-2dd7c1c with an empty HOME (`make test`: build, pytest and `signoff run` on
+6748d2d with an empty HOME (`make test`: build, pytest and `signoff run` on
 the four configurations in `signoff/`). In every bench the sampler, the TCC
 stage and the TCC latch are their extracted netlists (Magic, capacitance
 only), and the DAC, the reference generator and the clock gate are schematics
 with the estimated route loads of `analog/sugtar_core.sp`. The
-whole-converter benches (`adc_dc`, `wake`, `power`, `cal_input`, `powerdown`)
-run the controller RTL in Icarus through `d_cosim`, built with CAL_AVG = 1
-(one conversion a threshold, since transients carry no noise). CPU time is
-the wall time of the nominal tt run inside that CI run, which shared the 8
-cores with the other runs.
+whole-converter benches (`adc_dc`, `wake`, `power`, `cal_input`, `powerdown`
+and the transistor half of `model_agree`) run the controller RTL in Icarus
+through `d_cosim`, built with CAL_AVG = 1 (one conversion a threshold, since
+transients carry no noise). The model rows come from the behavioural model,
+whose parameters its own benches take from block runs at the same corner and
+sample. CPU time is the wall time of the tt run inside that CI run, which
+shared the 8 cores with the other runs. The datasheet,
+[`doc/datasheet.rst`](doc/datasheet.rst), lists every figure at each corner,
+in tables that `scripts/datasheet_tables.py` typed out from a CI run whose
+commit it names.
 
 | Row | Limit | Figure at tt | Source | CPU at tt |
 |---|---|---|---|---|
-| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | extracted blocks | 421 s |
-| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | extracted blocks | 268 s |
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | extracted blocks | 269 s |
+| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | extracted blocks | 293 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | extracted blocks | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW (VDDA 48.6, VREF 9.3) over the sine | extracted blocks | 1265 s |
-| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.35 LSB | extracted blocks | (same run) |
-| calibration_with_input (`cal_input.code_shift_lsb`, project row) | at most 1 LSB | 0 LSB | extracted blocks | 705 s |
-| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB | extracted blocks | 147 s |
+| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW over the sine | extracted blocks | 656 s |
+| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.34 LSB | extracted blocks | (same run) |
+| calibration_with_input (`cal_input.offset_shift_lsb`, project row) | at most 1 LSB | 0 LSB | extracted blocks | 264 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB | extracted blocks | 191 s |
 | join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | extracted blocks | (same run) |
 | sampler_stress (project row) | at most 50 mV over the supply | 40.1 mV | extracted blocks | 15 s |
 | hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | extracted blocks | 3 s |
-| lsb_size (project row) | within 3 % | +0.003 % | extracted blocks | 40 s |
-| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | extracted blocks | 12 s |
+| lsb_size (project row) | within 3 % | +0.003 % | extracted blocks | 44 s |
+| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | extracted blocks | 15 s |
 | tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.15 | extracted blocks | (same run) |
+| enob (`model_enob.enob_bits`) | at least 9.0 bit, every sample | 9.11 bit, least of 10 samples (not met at ss) | model | 57 to 69 s a sample |
+| model_agreement (`model_agree.raw_code_diff_lsb`) | at most 1 LSB | 1 LSB (not met at ss and ff) | model against extracted blocks | 300 s |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
-| enob, model_agreement | at least 9.0 bit, at most 1 LSB | not built | model (not built) | |
+| flow rows (`flow.*`) | no violation, no negative slack | 0 violations; slack 0.634 / 0.704 ns (setup / hold, slow), 2.643 / 0.225 ns (fast) | routed controller | 220 s |
 
 The threshold, decision and DNL rows run only with mismatch samples, and
 `powerdown_current` only at ff; section 3.1 has their figures. The same tt runs
@@ -146,46 +158,53 @@ thresholds, and the fit error of its eight codes.
 
 ### 3.1 All three corners
 
-That CI run took 2087 s of wall time on 8 cores, over the 30 minutes that CI
-aims at, and ended in SIGNOFF OPEN for `signoff/sugtar.toml`, with only pending
-rows failing, and in SIGNOFF PASS for the three block configurations. The
-same CI run on a clean clone of commit a031d39, which changed only documents,
-took 2017 s and printed the same figures and verdicts. It ran
-30 mismatch samples at each corner for the threshold and decision rows, 30 at
-tt for `dac_dnl` and 3 at tt for `conversion_mismatch`. The whole-converter
-benches take about 2.2 times as long on the extracted blocks as on the
-schematics (`power` at tt 1265 s against 537 s), and the three `power` runs
-(about 21 to 26 minutes each) set the wall time. The table lists the worst
-figure of each row over its corners and samples. Every figure comes from the
-extracted sampler, stage and latch with the other blocks on their schematics,
-except the logic rows, which come from the RTL in Icarus.
+That CI run took 1639 s of wall time on 8 cores and ended in SIGNOFF OPEN for
+`signoff/sugtar.toml`, with only pending rows failing, and in SIGNOFF PASS for
+the three block configurations. It ran 30 mismatch samples at each corner for
+the threshold and decision rows, 10 at each corner for the model's ENOB, 30 at
+tt for `dac_dnl` and 3 at tt for `conversion_mismatch`. The table lists the
+worst figure of each row over its corners and samples. Every figure comes from
+the extracted sampler, stage and latch with the other blocks on their
+schematics, except the logic rows (RTL in Icarus), the flow rows (the routed
+controller) and the ENOB row (the model).
 
 | Row | Worst figure | Corner | Range over the runs | Verdict |
 |---|---|---|---|---|
 | sampler_sfdr | 100.4 dB | tt_1v80_27c | 100.4 to 101.8 | met |
-| tcc_threshold_low | -14.51 mV | ff_1v98_85c, 3 sigma of 30 samples | -14.51 to 12.77 | met |
-| tcc_threshold_mid | -11.39 mV | ss_1v62_m40c, 3 sigma of 30 samples | -11.39 to 6.89 | met |
-| tcc_threshold_high | -17.99 mV | ss_1v62_m40c, 3 sigma of 30 samples | -17.99 to 7.21 | met |
+| tcc_threshold_low | -14.53 mV | ff_1v98_85c, 3 sigma of 30 samples | -14.53 to 12.76 | met |
+| tcc_threshold_mid | -11.41 mV | ss_1v62_m40c, 3 sigma of 30 samples | -11.41 to 6.92 | met |
+| tcc_threshold_high | -17.97 mV | ss_1v62_m40c, 3 sigma of 30 samples | -17.97 to 7.20 | met |
 | first_code_time | 719.1 ns | ss_1v62_m40c | 719.06 to 719.09 | met |
 | first_code_error | 0 LSB | every corner | 0 | met |
-| analog_power | 57.89 uW | tt_1v80_27c |  | met |
+| analog_power | 57.88 uW | tt_1v80_27c |  | met |
 | powerdown_current | 571.5 nA | ff_1v98_85c |  | met |
+| enob | 8.93 bit | ss_1v62_m40c sample 4 | 8.93 to 9.34 | not met (pending) |
 | conversion_typical | 0.50 LSB | tt_1v80_27c |  | met |
 | conversion | 0.95 LSB | ss_1v62_m40c | 0.49 to 0.95 | met |
+| model_agreement | 2 LSB | ss_1v62_m40c and ff_1v98_85c | 1 to 2 | not met (pending) |
 | logic_bench | 0 | tt_1v80_27c |  | met |
 | logic_reset | 0 | tt_1v80_27c |  | met |
+| flow_violations | 0 | the flow |  | met |
+| flow_setup_slow, flow_hold_slow | 0.634, 0.704 ns | the flow's slow corner |  | met |
+| flow_setup_fast, flow_hold_fast | 2.643, 0.225 ns | the flow's fast corner |  | met |
+| sine_error | 0.362 LSB | ss_1v62_m40c | 0.247 to 0.362 | met |
+| calibration_with_input | 1 LSB | ss_1v62_m40c | 0 to 1 | met |
+| conversion_mismatch | 0.63 LSB | tt_1v80_27c sample 2 | 0.35 to 0.63 | met |
 | hold_droop | 0.145 LSB | ff_1v98_85c | 0.115 to 0.145 | met |
 | lsb_size | -0.226 % | ff_1v98_85c | -0.226 to 0.175 | met |
 | tcc_noise | 340.8 uV | ss_1v62_m40c | 314.1 to 340.8 | not met (pending) |
 | tcc_gain_typical | 6.15 | tt_1v80_27c |  | met |
 | tcc_gain | 5.63 | ss_1v62_m40c | 5.63 to 9.94 | met |
-| tcc_decision | 8.86 ns | ss_1v62_m40c sample 3 | 6.20 to 8.86 | met |
+| tcc_decision | 8.87 ns | ss_1v62_m40c sample 3 | 6.20 to 8.87 | met |
 | dac_dnl | 0.095 LSB | tt_1v80_27c, 3 sigma of 30 samples | -0.006 to 0.095 | met |
 | join_resistance | 622.3 ohm | ss_1v62_m40c | 92.0 to 622.3 | met |
 | sampler_stress | 44.3 mV | ff_1v98_85c | 40.1 to 44.3 | met |
-| sine_error | 0.365 LSB | ss_1v62_m40c | 0.271 to 0.365 | met |
-| calibration_with_input | 1 LSB | ss_1v62_m40c | 0 to 1 | met |
-| conversion_mismatch | 0.63 LSB | tt_1v80_27c sample 2 | 0.35 to 0.63 | met |
+
+The ENOB row misses 9.0 bit in two of its 30 samples, both at ss (8.93 and
+9.00 bit). The comparator noise costs most: without it the worst sample gives
+9.74 bit, and with the noise at the 250 uV of its budget 9.42 bit, so this
+row follows `tcc_noise` (section 3.3). The model agrees with the transistors
+to 1 LSB at tt and 2 LSB at ss and ff.
 
 The block benches were also run once at the crossings of the ranges (ff at
 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 1.98 V and 85 C, and the
@@ -194,9 +213,9 @@ schematics before the blocks were drawn (commit d2fcfb8). Their figures are in
 `doc/crossings.rst`. Every row met there except `tcc_noise`. The crossings have
 not been run again on the extracted blocks.
 
-Rows not met or not built yet, and parts of the specification still to build
-(the model, the controller's flow, two planted circuit faults and a logic
-fault, the datasheet), are listed with their reasons in `signoff/pending`.
+Rows not met, and parts of the specification not built (the regular-device
+join and the sampler's deep n-well junctions), are listed with their reasons
+in `signoff/pending`.
 
 ### 3.2 Layout
 
@@ -214,7 +233,7 @@ of its bench on their schematics.
 |---|---|---|---|---|
 | sampler | 3237.1 | 378.3 | sfdr, at least 68 dB | 100.4 dB at tt |
 | tcc_stage | 5032.4 | 477.5 | stage_gain, at least 5 | 5.77 at ss |
-| tcc_latch | 256.1 | 67.8 | decision, at most 10 ns | 6.42 ns at ss |
+| tcc_latch | 256.1 | 67.8 | decision, at most 10 ns | 6.46 ns at ss |
 
 The sampler's two sides are mirrored about the axis that holds the shared
 control logic and the calibration join. Each switch sits in a deep n-well tied
@@ -249,6 +268,71 @@ blocks are in `doc/design_review.rst`, section 6. The top level is not drawn:
 the routes between the blocks keep their estimates in
 `analog/sugtar_core.sp`, and the stage and the latch are extracted apart.
 
+### 3.3 Model
+
+`sugtar/model.py` converts in Python what the converter does on transistors,
+one mechanism a class: the sampler's gain, memory and HD2/HD3, kT/C from the
+measured top-plate capacitance, every DAC half's capacitance on both sides
+(so each move has its own weight and common-mode step), the three thresholds'
+errors and their shift with the top plates' common mode, the comparator's
+noise from the `.noise` estimate, and the controller's search, correction and
+calibration with CAL_AVG = 8. Its two command benches run their block decks
+(`benches/model/`) through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the
+corner and sample that signoff gives them. `model_enob` prints the ENOB of a
+4096-point coherent sine of 0.95 Vpp at bin 1983 (968.26 kHz) after a
+calibration, with DNL and INL and every parameter it used. `model_agree`
+converts the 8 DC inputs on the whole converter, reads the raw codes from the
+decisions, and compares them with the model's. `doc/model.rst` describes the
+mechanisms, the block runs and the results of the CI run above, including the
+ENOB with each error term switched off (`python3 -m sugtar.model_budget`).
+
+In that run the least ENOB of the 10 samples was 9.11 bit at tt, 8.93 bit at
+ss and 9.08 bit at ff, and the median 9.26, 9.25 and 9.27 bit. Removing the
+comparator noise (332 to 344 uV, estimate) gains 0.8 bit in the worst samples,
+more than any other term, so the `enob` row stays pending with `tcc_noise`.
+The model's raw codes of the 8 DC inputs differ from the transistors' by 1 LSB
+at tt and by 2 LSB at ss and ff: the converter's fine decisions place the
+quarter thresholds 0.8 to 2.4 mV nearer zero than the model's threshold run
+finds them (design note 8.7). The pictures show the spectrum and the
+noise-free DNL and INL of mismatch sample 1 at tt.
+
+![model spectrum, tt sample 1](doc/plots/model_spectrum_tt.png)
+
+![model DNL and INL, tt sample 1](doc/plots/model_linearity_tt.png)
+
+### 3.4 Controller flow
+
+`flow/run.sh` takes `rtl/sugtar_ctrl.sv` (CAL_AVG = 8) through the stock
+OpenROAD flow of OpenROAD-flow-scripts on sky130_fd_sc_hd at 32 MHz, with the
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty as the flow's two
+corners, then times the routed design one corner at a time with a 5 % derate
+and prints the violations and slacks of the flow rows. `flow/constraint.sdc`
+sets the port budgets from the analog core's timing: CMP arrives 10 ns after
+the falling edge, and the DAC and comparator controls must leave within
+3.5 ns of the rising edge so that the DAC settles before the comparator fires.
+In the CI run the flow took 220 s on one core and met every flow row (section
+3). Its GDS, DEF and reports stay in `build/flow/`.
+
+### 3.5 Planted faults
+
+Four planted faults, each a patch applied to a copy of the project, check that
+the benches catch a designer's slip. The table lists them and the check that
+caught each in the CI run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `redundant_bit_sign` | the correction adds the redundant bit with the sign of its DAC move instead of its decision | `logic_bench` (23 failures of the controller testbench) |
+| `dac_fixed_part_units` | the DAC generator counts one half of each bit's switched units, so the fixed part grows by 383 units a side and the model's top-plate capacitance and LSB move | `lsb_size` (-15.9 % at ff against +/-3 %) |
+| `dac_logic_pfet_length` | the second control inverter of every DAC bit loses its 0.25 um pfet length | `powerdown_current` (2587 nA at ff against 1000 nA) |
+| `stage_gate_contact` | one TCC input finger drawn without its gate contact | `lvs` of `signoff/tcc_stage.toml` |
+
+The controller testbench also checks codes at both ends of the range and the
+CAL_ERR bound for each pair of thresholds on its own. It does not catch a
+calibration mean that is truncated instead of rounded, or a quarter-LSB bias
+in a stored offset (its calibrations carry no noise, so every conversion of a
+calibration is the same and the code check allows 1 LSB), nor `>` written for
+`>=` at exactly 112 LSB.
+
 ## 4. Building and testing
 
 Two commands do the whole set-up and run on a fresh machine:
@@ -259,6 +343,9 @@ Two commands do the whole set-up and run on a fresh machine:
 | `make test` | what CI runs: the build, the pytest tests, and `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the sampler, the TCC stage and the TCC latch into `build/gds/` (their scripts run with `$PYTHON_EXE`, else `python3`) |
 | `make plots` | renders the three layouts into `doc/plots/layout_*.png` |
+| `make flow` | takes the controller through the stock OpenROAD flow (`flow/run.sh`) and prints its violations and slacks |
+| `make datasheet RUN=build/signoff COMMIT=hash` | types out `doc/datasheet_tables.rst` and the datasheet's curves from a finished sign-off run |
+| `make cal_drift` | sweeps the thresholds over temperature and supply at tt for the datasheet's calibration rule (outside CI, about 4 CPU minutes) |
 | `make crossings` | runs the block benches once at the crossing corners of `scripts/crossings.toml` and writes `doc/crossings.rst` (outside CI, about 25 CPU minutes) |
 
 `make` takes `CORNER=ss_1v62_m40c` or `CORNER=ff_1v98_85c` for the other
@@ -268,10 +355,13 @@ corners. `.ci/run` installs the Python packages that the tests use and calls
 The project needs these tools on the path: `signoff` (the sign-off command,
 required), ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Yosys with
 `read_slang`, Magic and Netgen (which `signoff` runs for extraction and LVS),
-Python 3 with NumPy and pytest, KLayout's Python module (`klayout.db`, and
-`klayout.lay` for the pictures), and the SKY130 PDK under `$PDK_ROOT`. Matplotlib draws the plots in `doc/plots` (`scripts/plot_adc_dc.py` and
-`scripts/plot_tcc_decision.py`, run with the repository on `PYTHONPATH`)
-and is not needed by CI.
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's
+flow), Python 3 with NumPy and pytest, KLayout's Python module (`klayout.db`,
+and `klayout.lay` for the pictures), and the SKY130 PDK under `$PDK_ROOT`.
+Matplotlib draws the plots in `doc/plots` (`scripts/plot_adc_dc.py`,
+`scripts/plot_tcc_decision.py`, `scripts/datasheet_plots.py` and
+`sugtar/model_plots.py`, run with the repository on `PYTHONPATH`) and is not
+needed by CI.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the pending list,
@@ -286,10 +376,12 @@ The repository holds the following folders.
 |---|---|
 | `analog/` | one SPICE subcircuit per block, hand-written except `cdac.sp` and `tcc_stage.sp`, which `cdac_gen.py` and `tcc_stage_gen.py` type out |
 | `rtl/` | the controller, `sugtar_ctrl.sv` |
-| `benches/` | plain ngspice decks, one per row; `include/converter.sp` holds the core, the controller co-simulation and the bench sources |
+| `benches/` | plain ngspice decks, one per row; `include/converter.sp` holds the core, the controller co-simulation and the bench sources; `model/` holds the block decks of the model's benches |
+| `sugtar/` | the behavioural model (`model.py`), its block runs (`blocks.py`, `spice.py`), its benches (`model_enob.py`, `model_agree.py`), the budget and plot scripts |
 | `sugtar/measure/` | the post scripts that turn waveforms into figures |
+| `flow/` | the controller's OpenROAD flow: settings, constraints, the run script and its timing report |
 | `layout/` | one klayout.db script per drawn block (`sampler.py`, `tcc_stage.py`, `tcc_latch.py`), the kit's layers and rule values (`sky130.py`) and the picture renderer (`png.py`) |
 | `signoff/` | the converter's configuration (`sugtar.toml`), one configuration of kind analog per drawn block, the locked limits and the pending list |
 | `tests/` | pytest tests, the controller testbench, the test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `scripts/` | the crossings run (`crossings.py`, `crossings.toml`) and the plot scripts |
-| `doc/` | design notes, design review table, crossings figures and plots |
+| `scripts/` | the crossings run (`crossings.py`, `crossings.toml`), the datasheet's table, curve and drift scripts, and the plot scripts |
+| `doc/` | the datasheet (`datasheet.rst` with its generated tables), the model's description (`model.rst`), design notes, design review table, crossings figures and plots |
