@@ -43,22 +43,32 @@ def dac_move(table, when, level):
     return sum(weight if d else -weight for weight, d in zip(weights, down)), down[8]
 
 
+def finished(table, level, within=np.inf):
+    """Each rise of DONE with the fall of TRK that sampled its input, at most
+    `within` before it."""
+    time = table["time"]
+    sampled = crossings(time, table["trk"], level, rising=False)
+    pairs = []
+    for done in crossings(time, table["done"], level):
+        before = sampled[sampled < done]
+        if not len(before) or done - before[-1] > within:
+            raise MeasureError(f"DONE at {done * 1e9:.1f} ns follows no sampling edge of its conversion")
+        pairs.append((before[-1], done))
+    return pairs
+
+
 def conversions(table, level):
     """Each DONE with its code, sampled input and coarse choice."""
     time = table["time"]
-    sampled = crossings(time, table["trk"], level, rising=False)
     found = []
-    for done in crossings(time, table["done"], level):
-        before = sampled[sampled < done]
-        if not len(before):
-            raise MeasureError(f"DONE at {done * 1e9:.1f} ns follows no sampling edge")
+    for sample, done in finished(table, level):
         late = done - 0.3 * PERIOD
         kept = kept_threshold(table, late, level)
         if kept == 0:
             raise MeasureError(f"THR kept the mid threshold in a code conversion at {done * 1e9:.1f} ns")
         _, s2 = dac_move(table, late, level)
         found.append({
-            "input": value_at(time, table["vin"], before[-1]),
+            "input": value_at(time, table["vin"], sample),
             "code": word(bits(table, "code", 10, done + 0.3 * PERIOD, level)),
             "kept": kept,
             "s2": 1 if s2 else -1,

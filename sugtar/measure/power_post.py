@@ -7,25 +7,19 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .adc_dc_post import bits, word
+from .adc_dc_post import PERIOD, bits, finished, word
 from .bench import logic_level, main
-from .waves import crossings, read_table, value_at
+from .waves import read_table, value_at
 
 SINE_SAMPLES = 16
-PERIOD = 31.25e-9
 SLOPE_STEP = 1e-9
 
 
 def sampled_codes(table, level):
     """Input, its slope and the code of each conversion, the input taken at the fall of TRK."""
     time = table["time"]
-    sampled = crossings(time, table["trk"], level, rising=False)
     found = []
-    for done in crossings(time, table["done"], level):
-        before = sampled[sampled < done]
-        if not len(before) or done - before[-1] > 13 * PERIOD:
-            raise MeasureError(f"DONE at {done * 1e9:.1f} ns follows no sampling edge of its conversion")
-        when = before[-1]
+    for when, done in finished(table, level, within=13 * PERIOD):
         slope = (value_at(time, table["vin"], when + SLOPE_STEP)
                  - value_at(time, table["vin"], when - SLOPE_STEP)) / (2 * SLOPE_STEP)
         found.append((value_at(time, table["vin"], when), slope,

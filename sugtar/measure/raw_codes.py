@@ -5,9 +5,9 @@
 import numpy as np
 
 from . import MeasureError
-from .adc_dc_post import PERIOD, dac_move, kept_threshold
+from .adc_dc_post import PERIOD, dac_move, finished, kept_threshold
 from .bench import logic_level
-from .waves import crossings, read_table, value_at
+from .waves import read_table, value_at
 
 NAMES = (["time", "vin", "trk", "done", "cmp"]
          + [f"{prefix}{k}" for prefix, width in (("thr", 3), ("dup", 9), ("ddn", 9), ("code", 10))
@@ -27,12 +27,8 @@ def raw_codes(table):
     clipped, which is checked for every conversion."""
     level = logic_level(table["trk"], "TRK")
     time = table["time"]
-    sampled = crossings(time, table["trk"], level, rising=False)
     found = []
-    for done in crossings(time, table["done"], level):
-        before = sampled[sampled < done]
-        if not len(before) or done - before[-1] > 13 * PERIOD:
-            raise MeasureError(f"DONE at {done * 1e9:.1f} ns follows no sampling edge of its conversion")
+    for sample, done in finished(table, level, within=13 * PERIOD):
         late = done - 0.3 * PERIOD
         kept = kept_threshold(table, late, level)
         if kept == 0:
@@ -43,7 +39,7 @@ def raw_codes(table):
         code = code_word(table, done + 0.3 * PERIOD, level)
         if code != int(np.clip(np.floor(raw), 0, 1023)):
             raise MeasureError(f"CODE {code} at {done * 1e9:.1f} ns disagrees with the decisions (raw {raw})")
-        found.append({"input": value_at(time, table["vin"], before[-1]), "raw": raw, "code": code})
+        found.append({"input": value_at(time, table["vin"], sample), "raw": raw, "code": code})
     return found
 
 
