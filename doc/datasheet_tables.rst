@@ -1,11 +1,11 @@
 .. Generated file: do not edit.
 .. Typed out by scripts/datasheet_tables.py from the CI run of commit
-.. 6748d2d2040b42945c3943a49402c3e0045c5f92 (signoff/sugtar.toml and the block configurations
+.. 2ccbf65da52886c53c74c19f9d5fdf42a9233d78 (signoff/sugtar.toml and the block configurations
 .. signoff/sampler.toml, signoff/tcc_stage.toml, signoff/tcc_latch.toml).
 
 .. begin-provenance
 
-The figures were typed out by ``scripts/datasheet_tables.py`` from the CI run of commit 6748d2d on the four configurations (``signoff/sugtar.toml`` OPEN, ``signoff/sampler.toml`` PASS, ``signoff/tcc_stage.toml`` PASS, ``signoff/tcc_latch.toml`` PASS). A cell reads n/a at a corner where the row or bench is not run by design.
+The figures were typed out by ``scripts/datasheet_tables.py`` from the CI run of commit 2ccbf65 on the four configurations (``signoff/sugtar.toml`` OPEN, ``signoff/sampler.toml`` PASS, ``signoff/tcc_stage.toml`` PASS, ``signoff/tcc_latch.toml`` PASS). A cell reads n/a at a corner where the row or bench is not run by design.
 
 .. end-provenance
 
@@ -583,15 +583,15 @@ The table lists every row that the run did not meet, with the reason that the pe
    * - ``enob``
      - at least 9 bit
      - worst 8.928 bit at ``ss_1v62_m40c``, best 9.344 bit
-     - the model gives 9.30 bit at tt nominal and 9.02 to 9.16 bit on two mismatch samples at ss and at ff (model_enob, sampler, stage and latch extracted); the ten samples a corner of the row have not been run together yet
+     - 8.93 bit at ss sample 4 and 9.00 bit at ss sample 8, 9.08 to 9.34 bit in the other 28 samples of the row (model_enob, CI run of commit 6748d2d; model with the sampler, stage and latch extracted); the comparator noise costs most: without it the worst sample gives 9.74 bit, and with the noise at its 250 uV budget 9.42 bit (sugtar.model_budget and the model with noise_uv set, on that run's model.json), so this row follows the tcc_noise row; the spread between samples comes mostly from the calibration residue of CAL_AVG = 8 conversions at 340 uV of noise (design notes 8.8)
    * - ``model_agreement``
      - at most 1 LSB
      - worst 2 LSB at ``ss_1v62_m40c``, best 1 LSB
-     - model against transistors, raw codes of the 8 DC inputs: 1 LSB at tt, 2 LSB at ss and at ff (model_agree); the converter's fine-search thresholds sit 0.8 mV (ff), 1 mV (tt) and about 2.4 mV (ss) nearer zero than the threshold run of the model finds, and at ss a sample keeps about 0.3 % of the previous step against the 0.11 % that the sampler run measures; three threshold fixtures were tried (design notes 8.1, 8.2 and 8.7)
+     - model against transistors, raw codes of the 8 DC inputs: 1 LSB at tt, 2 LSB at ss and at ff (model_agree, CI run of commit 6748d2d); the converter's fine-search thresholds sit 0.8 mV (ff), 1 mV (tt) and about 2.4 mV (ss) nearer zero than the threshold run of the model finds, and at ss a sample keeps about 0.3 % of the previous step against the 0.11 % that the sampler run measures; three threshold fixtures were tried (design notes 8.1, 8.2 and 8.7)
    * - ``tcc_noise``
      - at most 250 uV
      - worst 340.8 uV at ``ss_1v62_m40c``, best 314.1 uV
-     - 332 uV at tt, 341 uV at ss, 314 uV at ff with the stage and latch drawn and extracted (estimate from .noise; 1.65 pJ and 36.4 uW at tt; CI run of commit 2dd7c1c), 316 uV at tt on the schematics before drawing; noise against energy a decision at tt with the earlier latch (design note 5.11): 353 uV at 1.28 pJ, 319 uV at 1.58 pJ, 285 uV at 2.10 pJ, 258 uV at 2.79 pJ; about 39 % of the stage noise is flicker noise of the branch and input fingers, which node capacitance does not reduce; 250 uV needs more than 2.8 pJ (over 61 uW for the comparator alone), which breaks the 60 uW analog_power row; the drawn wiring cost decision time and power, so the node capacitors were cut to 2 x 2 um to hold the 10 ns decision and 60 uW rows (design notes 7.12 and 7.14)
+     - 332 uV at tt, 341 uV at ss, 314 uV at ff with the stage and latch drawn and extracted (estimate from .noise; 1.65 pJ and 36.4 uW at tt; CI runs of commits 2dd7c1c and 6748d2d), 316 uV at tt on the schematics before drawing; noise against energy a decision at tt with the earlier latch (design note 5.11): 353 uV at 1.28 pJ, 319 uV at 1.58 pJ, 285 uV at 2.10 pJ, 258 uV at 2.79 pJ; about 39 % of the stage noise is flicker noise of the branch and input fingers, which node capacitance does not reduce; 250 uV needs more than 2.8 pJ (over 61 uW for the comparator alone), which breaks the 60 uW analog_power row; the drawn wiring cost decision time and power, so the node capacitors were cut to 2 x 2 um to hold the 10 ns decision and 60 uW rows (design notes 7.12 and 7.14)
    * - ``enob_stretch`` (stretch)
      - at least 9.5 bit
      - 8.92836 bit (at least 9.5) at ss_1v62_m40c sample 4; 30 values from 8.9284 to 9.3442, 30 outside
