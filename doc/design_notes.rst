@@ -213,7 +213,8 @@ Fix
    and 14 % of the run in the DAC's 4058 unit capacitors (note 6.3). The
    trapezoidal rule took 13 % less, and was not taken because every figure
    of the converter would move. These changes brought CI to 1639 s on commit
-   6748d2d:
+   6748d2d (1581 s and 1739 s on two later commits with the same circuits
+   and benches):
 
    - ``tcc_threshold`` searches each threshold in ten runs over +/-50 mV
      (0.1 mV), and the common-mode shift is measured by ``model_enob``

@@ -160,9 +160,13 @@ thresholds, and the fit error of its eight codes.
 
 That CI run took 1639 s of wall time on 8 cores and ended in SIGNOFF OPEN for
 `signoff/sugtar.toml`, with only pending rows failing, and in SIGNOFF PASS for
-the three block configurations. It ran 30 mismatch samples at each corner for
-the threshold and decision rows, 10 at each corner for the model's ENOB, 30 at
-tt for `dac_dnl` and 3 at tt for `conversion_mismatch`. The table lists the
+the three block configurations. Two later CI runs of the same circuits and
+benches (commits 2ccbf65 and 3536689, which changed documents and the
+measurement scripts' shared code) printed the same figures and took 1581 s
+and 1739 s, so the wall time varies by about 10 % from run to run. Each ran
+30 mismatch samples at each corner for the threshold and decision rows, 10 at
+each corner for the model's ENOB, 30 at tt for `dac_dnl` and 3 at tt for
+`conversion_mismatch`. The table lists the
 worst figure of each row over its corners and samples. Every figure comes from
 the extracted sampler, stage and latch with the other blocks on their
 schematics, except the logic rows (RTL in Icarus), the flow rows (the routed
