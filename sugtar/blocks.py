@@ -6,10 +6,10 @@ import math
 import re
 
 import numpy as np
-from pathlib import Path
 
 from . import model, spice
 from .measure import MeasureError
+from .measure.netlist import logical_lines
 from .measure.waves import read_table
 
 # ---- Search and record sizes --------------------------------------------------------
@@ -149,10 +149,8 @@ UNIT = re.compile(r"^xc(?:(pa|pb|na|nb)(\d)|f(p|n))(?:_\d+)?$")
 def dac_units(netlist):
     """Unit capacitor instances of the DAC, by half name (pa8, ..., fp, fn)."""
     units, inside = {}, False
-    for line in Path(netlist).read_text().splitlines():
+    for line in logical_lines(netlist):
         words = line.lower().split()
-        if not words:
-            continue
         if words[0] == ".subckt":
             inside = len(words) > 1 and words[1] == "cdac"
         elif words[0] == ".ends":

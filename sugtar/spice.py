@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 from .measure import MeasureError
+from .measure.netlist import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches" / "model"
@@ -46,7 +47,7 @@ class Setup:
 def cells_of(netlist):
     """Names of the subcircuits that a netlist defines."""
     names = []
-    for line in Path(netlist).read_text().splitlines():
+    for line in logical_lines(netlist):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             names.append(words[1].lower())
