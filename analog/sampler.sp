@@ -12,14 +12,14 @@ XPDN   pd_b     PD       VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 XPDP   pd_b     PD       VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCALN  cal_b    CALS     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum load
 XCALP  cal_b    CALS     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTRKC  trk_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, slows trk_b so its rise no longer lifts track above VDDA
-XPDC   pd_b     VSSA     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, slows the boot plates at PD's edges so they kick no node past the rails
-XCALC  cal_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows cal_b so it no longer kicks join past the rails
+XTRKC  trk_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, slows the rise of trk_b, which kicks track
+XPDC   pd_b     VSSA     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, slows pd_b, so the boot plates move slowly at PD's edges
+XCALC  cal_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows cal_b, which kicks join at CALS edges
 
 * internal power-down
-XPDIN  pd_int   pd_b     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPDIN  pd_int   pd_b     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pd_int at VSSA against the kicks of hold and hold_late falling
 XPDIP  pd_int   pd_b     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPDIC  pd_int   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows pd_int so it no longer lifts the stack nodes above VDDA
+XPDIC  pd_int   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows pd_int, which kicks the stack nodes
 
 * track = TRK and not PD
 XTRN1  track    trk_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives eight gates
@@ -38,10 +38,10 @@ XHOP   hold     track    VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.
 * input through the still conducting bottom-plate switch.
 XDLN   track_late hold   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gates set the delay
 XDLP   track_late hold   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, keeps the kick from hold within 50 mV of the rails (76 fF left 52 mV at ff)
+XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, sets the delay and absorbs the kick of hold (76 fF let track_late reach 52 mV below VSSA at ff)
 
 * well pull-down, early release
-XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so hold_late falls slowly and kicks the low nodes less
 XHLN2  hold_late track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLP1  hold_late_s track VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XHLP2  hold_late track_late hold_late_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -50,13 +50,13 @@ XHLK   hold_late_s hold_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=
 * The bottom plate is released late when tracking starts, once the bottom-plate
 * switch has closed. Released with the well, it floated while the gate took its
 * charge and fell 0.29 V below VSSA at ff.
-XBHN   bottom_hold track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBHN   bottom_hold track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds bottom_hold at VSSA while the switch gate falls
 XBHP   bottom_hold track_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBHC   bottom_hold VSSA  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, absorbs the bottom plate's kick through XBDP1 and XBDN1
 
 * join = CALS and not PD
-XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds join at VSSA against the kicks at the start of track
+XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper
@@ -74,20 +74,20 @@ XCBP   boot_top_p boot_bot_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten 
 
 * boot capacitor charge and power-down reset
 XCHP   boot_top_p gate_p VDDA  nwell_p sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ brings the top plate to VDDA as the gate falls; at 1 um the drawn plates lagged the gate by 0.3 V
-XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
+XBDP1  boot_bot_p bottom_hold bot_s_p VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate near VSSA while the gate takes its charge
 XBDP2  bot_s_p  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBUP   boot_bot_p pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
 
 * floating n-well of the boot pmos follows the higher of VDDA and the top plate
 XNWP1  nwell_p  boot_top_p VDDA nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWP2  nwell_p  VDDA  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNWP3  nwell_p  boot_bot_p boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ties the well to the top plate while the capacitor is charged
+XNWP3  nwell_p  boot_bot_p boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ ties the well to the top plate while the capacitor is charged; at 1.5 um the gate rise put the well 43 mV over VDDA above the bottom plate; two fingers keep the row height, so the top-plate wiring stays clear of the input
 XNWP4  nwell_p  gate_p   boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ ties the well to the top plate while the switch is off, wide for the well's 30 fF of wiring and deep n-well
 
 * gate drive
 XGUP   gate_p   drive_p  boot_top_p nwell_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
 XDRP1  drive_p  gate_p   boot_bot_p well_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDRP2  drive_p  track    boot_bot_p VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays within 50 mV of VSSA
+XDRP2  drive_p  track    boot_bot_p VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays near VSSA
 XDRP3  drive_p  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Gate discharge. The follower XGDP1 has its gate on the boot top plate, so the
@@ -127,20 +127,20 @@ XCBN   boot_top_n boot_bot_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, ten 
 
 * boot capacitor charge and power-down reset
 XCHN   boot_top_n gate_n VDDA  nwell_n sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ brings the top plate to VDDA as the gate falls; at 1 um the drawn plates lagged the gate by 0.3 V
-XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate within 50 mV of VSSA while the gate takes its charge
+XBDN1  boot_bot_n bottom_hold bot_s_n VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ holds the plate near VSSA while the gate takes its charge
 XBDN2  bot_s_n  pd_b     VSSA  VSSA   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBUN   boot_bot_n pd_b   VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so the top plate never overshoots VDDA
 
 * floating n-well of the boot pmos follows the higher of VDDA and the top plate
 XNWN1  nwell_n  boot_top_n VDDA nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNWN2  nwell_n  VDDA  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNWN3  nwell_n  boot_bot_n boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ties the well to the top plate while the capacitor is charged
+XNWN3  nwell_n  boot_bot_n boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ ties the well to the top plate while the capacitor is charged; at 1.5 um the gate rise put the well 43 mV over VDDA above the bottom plate; two fingers keep the row height, so the top-plate wiring stays clear of the input
 XNWN4  nwell_n  gate_n   boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ ties the well to the top plate while the switch is off, wide for the well's 30 fF of wiring and deep n-well
 
 * gate drive
 XGUN   gate_n   drive_n  boot_top_n nwell_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate rise under 1 ns
 XDRN1  drive_n  gate_n   boot_bot_n well_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays within 50 mV of VSSA
+XDRN2  drive_n  track    boot_bot_n VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts the gate rise, long so the gate draws its charge slowly and the bottom plate stays near VSSA
 XDRN3  drive_n  track    VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate discharge, as on the positive side

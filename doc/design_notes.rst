@@ -614,6 +614,74 @@ Fix
    A join whose charge does not depend on the supply (for example a lift that
    takes no charge from the plates) is the next attempt.
 
+4.17 Boot n-well and control nodes past the supply
+--------------------------------------------------
+
+Failed
+   With the ``sampler_stress`` row at the specification's 0 mV, the
+   extracted sampler read 40.1 mV at tt, 43.2 mV at ss and 44.3 mV at ff over
+   the supply. At ss the worst device was the boot n-well tie XNWN3: within
+   2 ns of the start of track the n-well stood 43 mV over VDDA above the boot
+   bottom plate. At tt and ff, and at ss once the tie was mended, the worst
+   pairs were control nodes kicked 15 to 35 mV past a rail (``track``,
+   ``hold``, ``pd_int``, ``join``, ``track_late``, ``casc_p`` and
+   ``pd_b``).
+
+Cause
+   The switch gate rises about 1.7 V in 0.5 ns and couples into the floating
+   n-well through the PMOS devices whose gates it drives (XCHP, XNWP4), while
+   the bottom plate is still held at VSSA. The 1.5 um tie could not pull the
+   well back to the top plate within the edge. The control nodes are the
+   outputs of gates held at a rail by one MOS. Charge injected by the gate's
+   own input or by a neighbouring wire can leave only once the node has
+   passed the rail, so each such node goes past it at some edge. The size of
+   a Miller kick does not fall with the width of the gate, because the
+   injected charge grows as the holding resistance falls.
+
+Fix
+   Three attempts, each run with ``sampler_stress`` on the extracted sampler
+   at the three corners:
+
+   1. The tie XNWP3 and XNWN3 widened from 1.5 to 6 um. The n-well pair fell
+      from 43 to 3.5 mV over the supply (the boot capacitor itself), and the
+      worst pair at ss from 43.2 to 31.9 mV. The worst at tt and ff did not
+      move, because it was a control node there.
+   2. The pull-downs of ``pd_int``, ``join`` and ``bottom_hold`` widened from
+      0.42 to 1 um and ``hold_late`` made to fall more slowly (XHLN1 0.42 um
+      by 0.3 um), so the falling edge of ``hold_late`` at the start of track
+      kicks the low nodes less. The worst pairs became 30.7 mV at tt,
+      26.3 mV at ss and 35.7 mV at ff (``pd_int`` against ``pd_b`` at the
+      start of track). Wider pull-ups on ``hold``, ``hold_late`` and the
+      cascode nodes were tried in the same attempt and left out: the faster
+      rise of ``hold`` lifted ``casc_p`` to 37.2 mV at ss.
+   3. Two variants on top of the second attempt. MIM capacitors of 2 x 2 um
+      on ``hold``, ``hold_late``, ``casc_p`` and ``casc_n`` and of 3 x 3 um on
+      trk_b, with ``hold`` rising fast or slowly, read 36.1 to 41.5 mV at ss,
+      because the wires to the new capacitors coupled into ``casc_p``, and
+      cost 0.5 uW. Wider pull-ups on ``pd_b`` and ``cal_b`` read 53.5 mV at
+      ff: the faster rise of ``pd_b`` at wake pulled the switch gate below
+      VSSA, and CALS's falling edge lifted trk_b 38.8 mV over VDDA. Both were
+      left out.
+
+   The second attempt is kept. The row stays pending at its figures.
+
+4.18 Wider n-well tie raised the hold droop
+-------------------------------------------
+
+Failed
+   With the tie XNWP3 drawn as one 6 um finger, ``hold_droop`` at ff read
+   0.233 LSB against 0.145 LSB before (limit 0.25 LSB).
+
+Cause
+   The 6 um device made the boot row taller, so the rows below moved and the
+   router's tracks with them. The extracted coupling from VINP to TOPP rose
+   from 1.37 to 2.13 fF, and the input step of the droop bench reached the
+   held plates through it. The schematic read the same droop both ways.
+
+Fix
+   The tie is drawn as two 3 um fingers, which keeps the row height. The
+   droop at ff is back at 0.145 LSB.
+
 5. TCC comparator
 =================
 

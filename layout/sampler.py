@@ -202,7 +202,7 @@ def side_groups():
     # The n-well tap sits mid-strip: at an end its nsdm came within 0.38 um of
     # the neighbouring p-well's nsdm across the strip edge.
     boot = Group("boot", [Mos("XCHP"), Mos("XNWP1"), Mos("XNWP2"), Tap("nwell_p", "n"),
-                          Mos("XNWP3"), Mos("XNWP4"), Mos("XGUP")])
+                          Mos("XNWP3", 2), Mos("XNWP4"), Mos("XGUP")])
     well = Group("iso", [Mos("XDRP1"), Mos("XWFP"), Mos("XBOTP"), Mos("XSWP", 4),
                          Tap("well_p", "p")])
     return [casc, "strip", clamp, boot, well]
