@@ -81,7 +81,8 @@ VDDA. Outputs in the CLK domain change just after a rising edge of CLK.
      - in
      - analog
      - Differential input. The ideal code is 512 + 1024 (VINP - VINN) / VREF,
-       clipped to 0 and 1023.
+       clipped to 0 and 1023. The common mode must stay at its value during
+       the last calibration (section 5.2).
    * - VREF
      - in
      - analog
@@ -303,7 +304,9 @@ calibration found, including the systematic part.
 ---------
 
 The analog power is taken from VDDA and VREF over a 0.95 Vpp sine at 2 MS/s
-after a calibration at wake-up. Only the tt figure is judged.
+after a calibration at wake-up. Only the tt figure is judged. These figures
+are the analog core's. The controller, which also runs from VDDA, is not
+included, and its power has not been characterised.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin-power
@@ -355,8 +358,10 @@ from its first conversion to its last.
 A rising edge on CAL is held as a request, also while EN is low, and the
 calibration starts at the next conversion boundary or at the end of
 wake-up. EN must stay high until BUSY falls. A calibration that EN cuts short
-keeps the old offsets and drops the request, so CAL must be raised again. The
-offsets hold while EN is low and are cleared to zero only by RST_N.
+keeps the offsets of the thresholds that it finished and the old offsets of
+the others, leaves CAL_ERR unchanged and drops the request, so CAL must be
+raised again. The offsets hold while EN is low and are cleared to zero only by
+RST_N.
 
 At the end of each calibration CAL_ERR is set when the offset at 0 differs
 from the offset at -1/4 or at +1/4 by more than 112 LSB, and cleared
@@ -378,6 +383,8 @@ redundant bit absorbs its drift. The hub should raise CAL:
   first calibration
 - whenever the temperature or VDDA has moved since the last calibration by
   more than the step that moves a kept threshold by half an LSB, given below
+- whenever the input common mode has moved since the last calibration, since
+  each kept threshold moves about 1.85 mV per mV of input common mode
 
 .. include:: datasheet_drift.rst
    :start-after: .. begin-drift-source
@@ -395,13 +402,16 @@ redundant bit absorbs its drift. The hub should raise CAL:
    :start-after: .. begin-drift-rule
    :end-before: .. end-drift-rule
 
-These two steps are the hub's limits for a new calibration. Each is the
-smallest anywhere in its swept range, and the thresholds move fastest at the
-cold end and at the top of the supply range. The sweeps cover the comparator alone at one
-corner with nominal devices. A mismatched part, the other process corners and
-the converter's other contributions (the DAC and the top-plate common mode)
-were not swept. A hub that can spare the 12 us may calibrate more often to
-keep a margin.
+Each of these two steps is the smallest anywhere in its swept range, and the
+thresholds move fastest at the cold end and at the top of the supply range.
+The sweeps cover the comparator alone at one corner with nominal devices. VRL
+was held at 0.8 VREF by an ideal source, so the move of the reference
+generator's VRL with temperature and supply is not included, and the
+converter's thresholds move more than these tables show. The two steps are
+therefore not a safe interval for a new calibration. A mismatched part, the
+other process corners and the converter's other contributions (the DAC and the
+top-plate common mode) were not swept either. A hub that can spare the 12 us
+should calibrate more often to keep a margin.
 
 6. Power-down
 =============
@@ -409,7 +419,9 @@ keep a margin.
 The core is powered down while EN is low and while RST_N is low. EN falling
 reaches the controller through its synchroniser, and PD rises at the third
 rising edge of CLK after EN falls. A conversion in progress is then aborted
-without DONE, and a calibration in progress keeps the old offsets.
+without DONE. A calibration that EN cuts short keeps the offsets of the
+thresholds that it finished and the old offsets of the others, leaves CAL_ERR
+unchanged and drops the request, so CAL must be raised again.
 
 In power-down the sampler's switches are open and PD discharges their boot
 capacitors, the DAC's bottom plates rest at their reset state, and the first
@@ -418,7 +430,8 @@ rail, so a running CLK moves no charge into the core. No block has a bias
 current, so only leakage flows. CLK may keep running or stop once PD is high. The stored offsets,
 CODE and CAL_ERR hold, and CAL edges are still taken as requests. Section 4.5
 lists the power-down current at ff, 1.98 V and 85 C, taken from a transient
-with CLK running, and section 3.2 describes the wake-up.
+with CLK running. The controller's leakage and, with CLK running, its clock
+power are not included in it. Section 3.2 describes the wake-up.
 
 7. Rows not met
 ===============

@@ -165,9 +165,12 @@ module sugtar_ctrl #(
                 cal_request <= 1'b1;
 
             if (!enabled) begin
-                // EN low aborts a conversion or a calibration. An aborted
-                // calibration keeps the old offsets and drops its request, so
-                // that short bursts still return codes.
+                // EN low aborts a conversion or a calibration. A calibration
+                // that EN cuts short keeps the offsets of the thresholds that
+                // it finished and the old offsets of the others, leaves
+                // CAL_ERR unchanged and drops the request, so CAL must be
+                // raised again. Dropping it lets short bursts still return
+                // codes.
                 state       <= OFF;
                 phase       <= '0;
                 calibrating <= 1'b0;

@@ -146,7 +146,9 @@ def render(results, commit, run):
         f"These figures come from ``make cal_drift`` on commit {commit}, which runs the "
         f"``tcc_threshold`` bench at {CORNER} with nominal devices (extracted stage and latch), "
         "once over temperature at 1.8 V and once over VDDA at 27 C. The bench resolves each "
-        "threshold to 0.1 mV.",
+        "threshold to 0.1 mV. VRL was held at 0.8 VREF by an ideal source, so the move of the "
+        "reference generator's VRL with temperature and supply is not included, and the "
+        "converter's thresholds move more than these tables show.",
         "",
     ]
     lines += block("drift-source", source)

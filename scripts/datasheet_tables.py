@@ -161,7 +161,10 @@ CORNERLESS = {entry.bench for entry in LOGIC}
 TOPICS = [
     ("converter", "The table lists the whole converter's figures at each corner.", CONVERTER),
     ("comparator", "The table lists the TCC comparator's figures at each corner.", COMPARATOR),
-    ("sampler", "The table lists the sampler's figures at each corner.", SAMPLER),
+    ("sampler", "The table lists the sampler's figures at each corner. The sampler_sfdr "
+                "bench loads each top plate with about 10.2 pF of MIM capacitors in place of "
+                "the DAC and the comparator, so this is the sampler's SFDR into a linear load.",
+     SAMPLER),
     ("dac", "The table lists the capacitor DAC's figures at each corner.", DAC),
     ("power", "The table lists the analog power and the power-down current.", POWER),
 ]

@@ -63,8 +63,9 @@ The macro has the following pins.
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
 
 EN must stay high until BUSY falls for a calibration to complete. A
-calibration that EN cuts short keeps the old offsets and drops the request, so
-CAL must be raised again.
+calibration that EN cuts short keeps the offsets of the thresholds that it
+finished and the old offsets of the others, leaves CAL_ERR unchanged and drops
+the request, so CAL must be raised again.
 
 ## 3. Results
 
@@ -90,10 +91,10 @@ commit it names.
 | conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | extracted blocks | 269 s |
 | first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | extracted blocks | 293 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | extracted blocks | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW over the sine | extracted blocks | 656 s |
+| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW over the sine. These figures are the analog core's. The controller, which also runs from VDDA, is not included, and its power has not been characterised. | extracted blocks | 656 s |
 | sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.34 LSB | extracted blocks | (same run) |
 | calibration_with_input (`cal_input.offset_shift_lsb`, project row) | at most 1 LSB | 0 LSB | extracted blocks | 264 s |
-| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB | extracted blocks | 191 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB. The sampler_sfdr bench loads each top plate with about 10.2 pF of MIM capacitors in place of the DAC and the comparator, so this is the sampler's SFDR into a linear load. | extracted blocks | 191 s |
 | join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | extracted blocks | (same run) |
 | sampler_stress (project row) | at most 50 mV over the supply | 40.1 mV | extracted blocks | 15 s |
 | hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | extracted blocks | 3 s |
