@@ -1,10 +1,10 @@
 .. Generated file: do not edit.
 .. Typed out by scripts/cal_drift.py from the runs in build/cal_drift that make cal_drift made
-.. on commit 243557a.
+.. on commit cec4079.
 
 .. begin-drift-source
 
-These figures come from ``make cal_drift`` on commit 243557a, which runs the ``tcc_threshold`` bench at tt_1v80_27c with nominal devices (extracted stage and latch), once over temperature at 1.8 V and once over VDDA at 27 C. The bench resolves each threshold to 0.1 mV.
+These figures come from ``make cal_drift`` on commit cec4079, which runs the ``tcc_threshold`` bench at tt_1v80_27c with nominal devices (extracted stage and latch), once over temperature at 1.8 V and once over VDDA at 27 C. The bench resolves each threshold to 0.1 mV. VRL was held at 0.8 VREF by an ideal source, so the move of the reference generator's VRL with temperature and supply is not included, and the converter's thresholds move more than these tables show.
 
 .. end-drift-source
 
