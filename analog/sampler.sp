@@ -17,7 +17,7 @@ XPDC   pd_b     VSSA     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, slow
 XCALC  cal_b    VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows cal_b, which kicks join at CALS edges
 
 * internal power-down
-XPDIN  pd_int   pd_b     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pd_int at VSSA against the kicks of hold and hold_late falling
+XPDIN  pd_int   pd_b     VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPDIP  pd_int   pd_b     VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPDIC  pd_int   VSSA     sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows pd_int, which kicks the stack nodes
 
@@ -41,7 +41,7 @@ XDLP   track_late hold   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.
 XDLC   track_late VSSA   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, sets the delay and absorbs the kick of hold (76 fF let track_late reach 52 mV below VSSA at ff)
 
 * well pull-down, early release
-XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so hold_late falls slowly and kicks the low nodes less
+XHLN1  hold_late track   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLN2  hold_late track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLP1  hold_late_s track VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XHLP2  hold_late track_late hold_late_s VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -50,13 +50,13 @@ XHLK   hold_late_s hold_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=
 * The bottom plate is released late when tracking starts, once the bottom-plate
 * switch has closed. Released with the well, it floated while the gate took its
 * charge and fell 0.29 V below VSSA at ff.
-XBHN   bottom_hold track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds bottom_hold at VSSA while the switch gate falls
+XBHN   bottom_hold track_late VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBHP   bottom_hold track_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBHC   bottom_hold VSSA  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, absorbs the bottom plate's kick through XBDP1 and XBDN1
 
 * join = CALS and not PD
-XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds join at VSSA against the kicks at the start of track
-XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJNN1  join     cal_b    VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XJNN2  join     pd_int   VSSA  VSSA  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XJNP1  join_s   pd_int   VDDA  VDDA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNP2  join     cal_b    join_s VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XJNK   join_s   join     VDDA  VDDA   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack node keeper

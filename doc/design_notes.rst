@@ -625,7 +625,7 @@ Failed
    bottom plate. At tt and ff, and at ss once the tie was mended, the worst
    pairs were control nodes kicked 15 to 35 mV past a rail (``track``,
    ``hold``, ``pd_int``, ``join``, ``track_late``, ``casc_p`` and
-   ``pd_b``).
+   ``pd_b``), with ``track`` against ``pd_int`` the worst.
 
 Cause
    The switch gate rises about 1.7 V in 0.5 ns and couples into the floating
@@ -642,20 +642,25 @@ Fix
    Three attempts, each run with ``sampler_stress`` on the extracted sampler
    at the three corners:
 
-   1. The tie XNWP3 and XNWN3 widened from 1.5 to 6 um. The n-well pair fell
-      from 43 to 3.5 mV over the supply (the boot capacitor itself), and the
-      worst pair at ss from 43.2 to 31.9 mV. The worst at tt and ff did not
-      move, because it was a control node there.
-   2. The pull-downs of ``pd_int``, ``join`` and ``bottom_hold`` widened from
-      0.42 to 1 um and ``hold_late`` made to fall more slowly (XHLN1 0.42 um
-      by 0.3 um), so the falling edge of ``hold_late`` at the start of track
-      kicks the low nodes less. The worst pairs became 30.7 mV at tt,
-      26.3 mV at ss and 35.7 mV at ff (``pd_int`` against ``pd_b`` at the
-      start of track). Wider pull-ups on ``hold``, ``hold_late`` and the
-      cascode nodes were tried in the same attempt and left out: the faster
-      rise of ``hold`` lifted ``casc_p`` to 37.2 mV at ss.
-   3. Two variants on top of the second attempt. MIM capacitors of 2 x 2 um
-      on ``hold``, ``hold_late``, ``casc_p`` and ``casc_n`` and of 3 x 3 um on
+   1. The tie XNWP3 and XNWN3 widened from 1.5 to 6 um, drawn in two
+      fingers (note 4.18). The n-well pair fell from 43 to 8.1 mV over the
+      supply at ss, and the worst pair at ss from 43.2 to 34.6 mV. The worst
+      at tt (40.1 mV) and ff (44.3 mV) did not move, because it was
+      ``track`` against ``pd_int`` there.
+   2. On top of the first, the pull-downs of ``pd_int``, ``join`` and
+      ``bottom_hold`` widened from 0.42 to 1 um and ``hold_late`` made to
+      fall more slowly (XHLN1 0.42 um by 0.3 um), so that its falling edge
+      at the start of track kicks the low nodes less. The worst pairs became
+      30.7 mV at tt, 26.3 mV at ss and 35.7 mV at ff. The CI run of commit
+      d77da64 then read ``sine_error`` at 0.412 LSB at ss (limit 0.40 LSB,
+      0.362 LSB before): several of the 16 codes moved by one LSB. With
+      either the slower ``hold_late`` or the wider pull-downs taken out the
+      ``power`` bench at ss still read 0.424 and 0.421 LSB, and with the tie
+      alone 0.351 LSB. The attempt was left out. Wider pull-ups on ``hold``,
+      ``hold_late`` and the cascode nodes had been tried in it before and
+      lifted ``casc_p`` to 37.2 mV at ss.
+   3. Two variants on top of the second. MIM capacitors of 2 x 2 um on
+      ``hold``, ``hold_late``, ``casc_p`` and ``casc_n`` and of 3 x 3 um on
       trk_b, with ``hold`` rising fast or slowly, read 36.1 to 41.5 mV at ss,
       because the wires to the new capacitors coupled into ``casc_p``, and
       cost 0.5 uW. Wider pull-ups on ``pd_b`` and ``cal_b`` read 53.5 mV at
@@ -663,7 +668,10 @@ Fix
       VSSA, and CALS's falling edge lifted trk_b 38.8 mV over VDDA. Both were
       left out.
 
-   The second attempt is kept. The row stays pending at its figures.
+   The first attempt is kept. The row stays pending at its figures. The
+   control nodes that remain are set by the converter's timing at the
+   start of track, where the second attempt showed that small changes
+   move the codes at ss.
 
 4.18 Wider n-well tie raised the hold droop
 -------------------------------------------

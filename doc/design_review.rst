@@ -300,7 +300,7 @@ this project.
        included, through every mode.
      - ``sampler_stress`` bench, row ``sampler_stress`` (0 mV) at every
        corner; pending, since control nodes still pass a rail by up to
-       35.7 mV (design note 4.17)
+       44.3 mV (design note 4.17)
    * - R20
      - The whole converter had run only on nominal devices, so calibration and
        redundancy had never met a mismatched comparator.
