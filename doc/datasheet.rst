@@ -252,7 +252,7 @@ offset as eight.
 
 The two pictures below are drawn by the model's own plot script
 (``sugtar/model_plots.py``) from the ``model_enob`` run of mismatch sample 1
-at tt_1v80_27c in the CI run of commit 2ccbf65.
+at tt_1v80_27c in the CI run of commit 7ff73af.
 
 .. figure:: plots/model_spectrum_tt.png
    :width: 640

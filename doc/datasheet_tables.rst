@@ -1,11 +1,11 @@
 .. Generated file: do not edit.
 .. Typed out by scripts/datasheet_tables.py from the CI run of commit
-.. 2ccbf65da52886c53c74c19f9d5fdf42a9233d78 (signoff/sugtar.toml and the block configurations
+.. 7ff73afae340b0a340e9273301dcbc5b7bf79891 (signoff/sugtar.toml and the block configurations
 .. signoff/sampler.toml, signoff/tcc_stage.toml, signoff/tcc_latch.toml).
 
 .. begin-provenance
 
-The figures were typed out by ``scripts/datasheet_tables.py`` from the CI run of commit 2ccbf65 on the four configurations (``signoff/sugtar.toml`` OPEN, ``signoff/sampler.toml`` PASS, ``signoff/tcc_stage.toml`` PASS, ``signoff/tcc_latch.toml`` PASS). A cell reads n/a at a corner where the row or bench is not run by design.
+The figures were typed out by ``scripts/datasheet_tables.py`` from the CI run of commit 7ff73af on the four configurations (``signoff/sugtar.toml`` OPEN, ``signoff/sampler.toml`` PASS, ``signoff/tcc_stage.toml`` PASS, ``signoff/tcc_latch.toml`` PASS). A cell reads n/a at a corner where the row or bench is not run by design.
 
 .. end-provenance
 
@@ -40,16 +40,16 @@ The table lists the whole converter's figures at each corner.
      - ``adc_dc``
    * - The same, worst of the mismatch samples (LSB)
      - at most 2 LSB at tt
-     - 0.63 (3 samples)
+     - 0.76 (3 samples)
      - n/a
      - n/a
      - extracted + schematic
      - ``adc_dc``
    * - RMS code error over a 0.95 Vpp sine (LSB)
      - at most 0.4 LSB
-     - 0.336
-     - 0.362
-     - 0.247
+     - 0.326
+     - 0.351
+     - 0.245
      - extracted + schematic
      - ``power``
    * - Code shift after a calibration during an input edge (LSB)
@@ -82,37 +82,37 @@ The table lists the whole converter's figures at each corner.
      - ``wake``
    * - ENOB after calibration, worst sample (bit)
      - at least 9 bit (stretch at least 9.5 bit)
-     - 9.11 (10 samples)
-     - 8.93 (10 samples)
-     - 9.08 (10 samples)
+     - 9.09 (10 samples)
+     - 9.10 (10 samples)
+     - 9.04 (10 samples)
      - model
      - ``model_enob``
    * - SINAD after calibration, worst sample (dB)
      - none
+     - 56.5 (10 samples)
      - 56.6 (10 samples)
-     - 55.5 (10 samples)
-     - 56.4 (10 samples)
+     - 56.2 (10 samples)
      - model
      - ``model_enob``
    * - SFDR after calibration, worst sample (dB)
      - none
-     - 66.0 (10 samples)
-     - 62.0 (10 samples)
-     - 65.0 (10 samples)
+     - 65.8 (10 samples)
+     - 65.5 (10 samples)
+     - 63.8 (10 samples)
      - model
      - ``model_enob``
    * - DNL, worst sample (LSB)
      - none
-     - +0.76 (10 samples)
      - +0.81 (10 samples)
+     - +0.85 (10 samples)
      - +1.00 (10 samples)
      - model
      - ``model_enob``
    * - INL, worst sample (LSB)
      - none
-     - +0.63 (10 samples)
-     - +0.82 (10 samples)
-     - +0.72 (10 samples)
+     - +0.67 (10 samples)
+     - +0.57 (10 samples)
+     - +0.81 (10 samples)
      - model
      - ``model_enob``
    * - Raw codes of the 8 DC inputs, model against transistors (LSB)
@@ -243,7 +243,7 @@ The table lists the TCC comparator's figures at each corner.
 
 .. begin-sampler
 
-The table lists the sampler's figures at each corner.
+The table lists the sampler's figures at each corner. The sampler_sfdr bench loads each top plate with about 10.2 pF of MIM capacitors in place of the DAC and the comparator, so this is the sampler's SFDR into a linear load.
 
 .. list-table::
    :header-rows: 1
@@ -258,22 +258,22 @@ The table lists the sampler's figures at each corner.
      - Bench
    * - SFDR, 968.75 kHz at 0.95 Vpp (dB)
      - at least 68 dB (stretch at least 74 dB)
-     - 100.4
-     - 101.8
-     - 101.5
+     - 106.0
+     - 100.9
+     - 103.5
      - extracted
      - ``sampler_sfdr``
    * - SFDR, sampler configuration (dB)
      - at least 68 dB
-     - 100.4
-     - 101.8
-     - 101.5
+     - 106.0
+     - 100.9
+     - 103.5
      - extracted
      - ``sampler_sfdr`` (``sampler.toml``)
    * - On-resistance while tracking (ohm)
      - none
      - 106.8
-     - 109.4
+     - 109.3
      - 103.0
      - extracted
      - ``sampler_sfdr``
@@ -292,15 +292,15 @@ The table lists the sampler's figures at each corner.
      - extracted
      - ``hold_droop``
    * - Largest terminal difference over the supply (mV)
-     - at most 50 mV
+     - at most 0 mV
      - 40.1
-     - 43.2
+     - 34.6
      - 44.3
      - extracted + schematic
      - ``sampler_stress``
    * - Power at 2 MS/s (uW)
      - none
-     - 4.16
+     - 4.17
      - 3.22
      - 6.27
      - extracted
@@ -332,7 +332,7 @@ The table lists the capacitor DAC's figures at each corner.
      - ``cdac_lsb``
    * - DNL of the fine search, mean -/+ 3 sigma (LSB)
      - at most 1 LSB at tt
-     - -0.006 to +0.095
+     - -0.004 to +0.089
      - n/a
      - n/a
      - extracted + schematic
@@ -340,7 +340,7 @@ The table lists the capacitor DAC's figures at each corner.
    * - Settling of the 128 LSB move to 1/4 LSB (ns)
      - none
      - 1.62
-     - 9.15
+     - 9.16
      - 0.92
      - extracted + schematic
      - ``cdac_lsb``
@@ -422,7 +422,7 @@ The table lists the analog power and the power-down current.
      - none
      - n/a
      - n/a
-     - 571.0
+     - 570.9
      - extracted + schematic
      - ``powerdown``
    * - The VREF part (nA)
@@ -500,7 +500,7 @@ The table lists each drawn block's area and wiring capacitance from its extracte
      - Verdict
    * - ``sampler``
      - 3237.1
-     - 378.3
+     - 380.1
      - pass
      - pass
      - PASS
@@ -580,10 +580,6 @@ The table lists every row that the run did not meet, with the reason that the pe
      - Limit
      - Figures
      - Reason
-   * - ``enob``
-     - at least 9 bit
-     - worst 8.928 bit at ``ss_1v62_m40c``, best 9.344 bit
-     - 8.93 bit at ss sample 4 and 9.00 bit at ss sample 8, 9.08 to 9.34 bit in the other 28 samples of the row (model_enob, CI run of commit 6748d2d; model with the sampler, stage and latch extracted); the comparator noise costs most: without it the worst sample gives 9.74 bit, and with the noise at its 250 uV budget 9.42 bit (sugtar.model_budget and the model with noise_uv set, on that run's model.json), so this row follows the tcc_noise row; the spread between samples comes mostly from the calibration residue of CAL_AVG = 8 conversions at 340 uV of noise (design notes 8.8)
    * - ``model_agreement``
      - at most 1 LSB
      - worst 2 LSB at ``ss_1v62_m40c``, best 1 LSB
@@ -592,9 +588,13 @@ The table lists every row that the run did not meet, with the reason that the pe
      - at most 250 uV
      - worst 340.8 uV at ``ss_1v62_m40c``, best 314.1 uV
      - 332 uV at tt, 341 uV at ss, 314 uV at ff with the stage and latch drawn and extracted (estimate from .noise; 1.65 pJ and 36.4 uW at tt; CI runs of commits 2dd7c1c and 6748d2d), 316 uV at tt on the schematics before drawing; noise against energy a decision at tt with the earlier latch (design note 5.11): 353 uV at 1.28 pJ, 319 uV at 1.58 pJ, 285 uV at 2.10 pJ, 258 uV at 2.79 pJ; about 39 % of the stage noise is flicker noise of the branch and input fingers, which node capacitance does not reduce; 250 uV needs more than 2.8 pJ (over 61 uW for the comparator alone), which breaks the 60 uW analog_power row; the drawn wiring cost decision time and power, so the node capacitors were cut to 2 x 2 um to hold the 10 ns decision and 60 uW rows (design notes 7.12 and 7.14)
+   * - ``sampler_stress``
+     - at most 0 mV
+     - worst 44.35 mV at ``ff_1v98_85c``, best 34.55 mV
+     - 44.3 mV over the supply at ff, 40.1 mV at tt, 34.6 mV at ss (extracted sampler; CI run of commit 79f0053); the boot n-well tie now leaves 5.9 to 9.2 mV, and the worst pair at every corner is the control node track against pd_int at the start of track; a node held at a rail by one MOS passes that rail whenever charge is injected into it, by its own gate's input (Miller) or a neighbouring wire, so 0 mV is out of reach for the CMOS control logic; three attempts (design note 4.17): a wider n-well tie (kept), stronger pull-downs with a slower hold_late fall (35.7 mV at ff, but sine_error read 0.412 LSB at ss, left out), and MIM capacitors or wider pull-ups on the kicked nodes (worse, left out)
    * - ``enob_stretch`` (stretch)
      - at least 9.5 bit
-     - 8.92836 bit (at least 9.5) at ss_1v62_m40c sample 4; 30 values from 8.9284 to 9.3442, 30 outside
+     - 9.04299 bit (at least 9.5) at ff_1v98_85c sample 10; 30 values from 9.043 to 9.3346, 30 outside
      - a stretch row, printed and gating nothing
 
 .. end-open-rows

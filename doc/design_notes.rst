@@ -1441,5 +1441,8 @@ Cause
    by up to 0.25 bit for a change of noise under 1 uV.
 
 Fix
-   None yet. The row follows the ``tcc_noise`` row (note 5.11), and both
-   stay pending.
+   None in the comparator. In the CI run of commit 7ff73af, with the wider
+   boot n-well tie of note 4.17, every sample met 9.0 bit (the least
+   9.043 bit at ff sample 10). That margin is smaller than the 0.25 bit that
+   a sample moves with the noise draws of its calibration, and the
+   ``tcc_noise`` row stays pending (note 5.11).

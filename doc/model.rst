@@ -159,7 +159,10 @@ count of its ngspice runs, on the 8 cores that the rest of the run shared.
      - 52 to 62
 
 Two samples at ss miss the 9.0 bit of the row: sample 4 (8.928 bit) and
-sample 8 (8.996 bit). The same runs printed the block parameters. The
+sample 8 (8.996 bit). In the CI run of commit 7ff73af, after the sampler's
+boot n-well tie was widened (design note 4.17), every sample met 9.0 bit.
+The least was 9.092 bit at tt, 9.102 bit at ss and 9.043 bit at ff (sample
+10 at each corner), and the median 9.242, 9.259 and 9.207 bit. The same runs printed the block parameters. The
 common-mode shift of the low threshold lay between +1.81 and +1.86 mV/mV at
 tt, +1.91 and +1.96 at ss and +1.71 and +1.79 at ff, and that of the high
 threshold was its mirror within 0.05 mV/mV. Each top plate held 10.16 pF at
@@ -221,7 +224,7 @@ against each other.
 
 ``python3 -m sugtar.model_plots RUN_FOLDER doc/plots tt`` draws the output
 spectrum and the DNL and INL of a run. The pictures below are from mismatch
-sample 1 at tt in that CI run.
+sample 1 at tt in the CI run of commit 7ff73af.
 
 .. image:: plots/model_spectrum_tt.png
 

@@ -19,10 +19,12 @@ behavioural model takes its parameters from block runs at each corner and
 mismatch sample and gives the ENOB, the controller goes through the stock
 OpenROAD flow, and four planted faults are caught in every CI run. The
 datasheet is [`doc/datasheet.rst`](doc/datasheet.rst). The comparator's noise
-estimate is still above its budget, which holds the model's ENOB under 9.0 bit
-in two of its 30 samples, the model agrees with the transistors to 2 LSB
-where 1 LSB is asked, and the calibration join between the top plates is
-still a low-threshold pair, which the specification does not list (all in
+estimate is still above its budget, although the model's ENOB now meets
+9.0 bit in all 30 samples, with 0.04 bit to spare in the worst. The model
+agrees with the transistors to 2 LSB where 1 LSB is asked, control nodes of
+the sampler pass the supply by up to 44 mV where the specification allows
+none, and the calibration join between the top plates is still a
+low-threshold pair, which the specification does not list (all in
 `signoff/pending`).
 
 ## 1. Block diagram
@@ -70,7 +72,7 @@ the request, so CAL must be raised again.
 ## 3. Results
 
 The figures below come from one CI run, `.ci/run` on a clean clone of commit
-6748d2d with an empty HOME (`make test`: build, pytest and `signoff run` on
+7ff73af with an empty HOME (`make test`: build, pytest and `signoff run` on
 the four configurations in `signoff/`). In every bench the sampler, the TCC
 stage and the TCC latch are their extracted netlists (Magic, capacitance
 only), and the DAC, the reference generator and the clock gate are schematics
@@ -88,23 +90,23 @@ commit it names.
 
 | Row | Limit | Figure at tt | Source | CPU at tt |
 |---|---|---|---|---|
-| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | extracted blocks | 269 s |
-| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | extracted blocks | 293 s |
+| conversion_typical (`adc_dc.fit_err_lsb`) | at most 2 LSB | 0.50 LSB | extracted blocks | 650 s |
+| first_code_time (`wake.first_code_ns`) | at most 750 ns | 719.1 ns | extracted blocks | 420 s |
 | first_code_error (`wake.first_code_err_lsb`) | at most 2 LSB | 0 LSB | extracted blocks | (same run) |
-| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW over the sine. These figures are the analog core's. The controller, which also runs from VDDA, is not included, and its power has not been characterised. | extracted blocks | 656 s |
-| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.34 LSB | extracted blocks | (same run) |
-| calibration_with_input (`cal_input.offset_shift_lsb`, project row) | at most 1 LSB | 0 LSB | extracted blocks | 264 s |
-| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 100.4 dB. The sampler_sfdr bench loads each top plate with about 10.2 pF of MIM capacitors in place of the DAC and the comparator, so this is the sampler's SFDR into a linear load. | extracted blocks | 191 s |
+| analog_power (`power.analog_uw`) | at most 60 uW | 57.9 uW over the sine. These figures are the analog core's. The controller, which also runs from VDDA, is not included, and its power has not been characterised. | extracted blocks | 1068 s |
+| sine_error (`power.sine_err_lsb`, project row) | at most 0.40 LSB | 0.33 LSB | extracted blocks | (same run) |
+| calibration_with_input (`cal_input.offset_shift_lsb`, project row) | at most 1 LSB | 0 LSB | extracted blocks | 413 s |
+| sampler_sfdr (`sampler_sfdr.sfdr_db`) | at least 68 dB | 106.0 dB. The sampler_sfdr bench loads each top plate with about 10.2 pF of MIM capacitors in place of the DAC and the comparator, so this is the sampler's SFDR into a linear load. | extracted blocks | 306 s |
 | join_resistance (`sampler_sfdr.join_ohm`, project row) | at most 700 ohm | 204 ohm | extracted blocks | (same run) |
-| sampler_stress (project row) | at most 50 mV over the supply | 40.1 mV | extracted blocks | 15 s |
-| hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | extracted blocks | 3 s |
-| lsb_size (project row) | within 3 % | +0.003 % | extracted blocks | 44 s |
-| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | extracted blocks | 15 s |
+| sampler_stress (project row) | at most 0 mV over the supply | 40.1 mV, not met | extracted blocks | 19 s |
+| hold_droop (project row) | at most 0.25 LSB | 0.128 LSB | extracted blocks | 2 s |
+| lsb_size (project row) | within 3 % | +0.003 % | extracted blocks | 54 s |
+| tcc_noise (project row) | at most 250 uV | 332 uV, not met (estimate from .noise) | extracted blocks | 18 s |
 | tcc_gain_typical, tcc_gain (project rows) | at least 6 at tt, 5 at every corner | 6.15 | extracted blocks | (same run) |
-| enob (`model_enob.enob_bits`) | at least 9.0 bit, every sample | 9.11 bit, least of 10 samples (not met at ss) | model | 57 to 69 s a sample |
-| model_agreement (`model_agree.raw_code_diff_lsb`) | at most 1 LSB | 1 LSB (not met at ss and ff) | model against extracted blocks | 300 s |
+| enob (`model_enob.enob_bits`) | at least 9.0 bit, every sample | 9.09 bit, least of 10 samples | model | 77 to 111 s a sample |
+| model_agreement (`model_agree.raw_code_diff_lsb`) | at most 1 LSB | 1 LSB (not met at ss and ff) | model against extracted blocks | 541 s |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | 1 s |
-| flow rows (`flow.*`) | no violation, no negative slack | 0 violations; slack 0.634 / 0.704 ns (setup / hold, slow), 2.643 / 0.225 ns (fast) | routed controller | 220 s |
+| flow rows (`flow.*`) | no violation, no negative slack | 0 violations; slack 0.634 / 0.704 ns (setup / hold, slow), 2.643 / 0.225 ns (fast) | routed controller | 286 s |
 
 The threshold, decision and DNL rows run only with mismatch samples, and
 `powerdown_current` only at ff; section 3.1 has their figures. The same tt runs
@@ -153,18 +155,19 @@ thresholds, and the fit error of its eight codes.
 
 | Sample | Low (mV) | Middle (mV) | High (mV) | Fit error (LSB) |
 |---|---|---|---|---|
-| 1 | -266.1 | -7.3 | +255.4 | 0.52 |
-| 2 | -267.1 | -7.3 | +252.4 | 0.63 |
-| 3 | -259.3 | -0.5 | +252.4 | 0.35 |
+| 1 | -264.2 | -5.4 | +252.4 | 0.76 |
+| 2 | -261.2 | +3.4 | +263.2 | 0.57 |
+| 3 | -260.3 | -0.5 | +259.3 | 0.63 |
 
 ### 3.1 All three corners
 
-That CI run took 1639 s of wall time on 8 cores and ended in SIGNOFF OPEN for
+That CI run took 2709 s of wall time on 8 cores and ended in SIGNOFF OPEN for
 `signoff/sugtar.toml`, with only pending rows failing, and in SIGNOFF PASS for
-the three block configurations. Two later CI runs of the same circuits and
-benches (commits 2ccbf65 and 3536689, which changed documents and the
-measurement scripts' shared code) printed the same figures and took 1581 s
-and 1739 s, so the wall time varies by about 10 % from run to run. Each ran
+the three block configurations. The CI run of commit 6748d2d, before the
+sampler's n-well tie was widened, took 1639 s. The controller's flow, which
+the sampler does not touch, took 286 s against 220 s there (30 % more), and
+`sampler_sfdr` at tt, run alone, took 162 s before the change and 173 s after
+it (6 % more). The rest of the difference was not measured. Each run ran
 30 mismatch samples at each corner for the threshold and decision rows, 10 at
 each corner for the model's ENOB, 30 at tt for `dac_dnl` and 3 at tt for
 `conversion_mismatch`. The table lists the
@@ -175,15 +178,15 @@ controller) and the ENOB row (the model).
 
 | Row | Worst figure | Corner | Range over the runs | Verdict |
 |---|---|---|---|---|
-| sampler_sfdr | 100.4 dB | tt_1v80_27c | 100.4 to 101.8 | met |
+| sampler_sfdr | 100.9 dB | ss_1v62_m40c | 100.9 to 106.0 | met |
 | tcc_threshold_low | -14.53 mV | ff_1v98_85c, 3 sigma of 30 samples | -14.53 to 12.76 | met |
 | tcc_threshold_mid | -11.41 mV | ss_1v62_m40c, 3 sigma of 30 samples | -11.41 to 6.92 | met |
 | tcc_threshold_high | -17.97 mV | ss_1v62_m40c, 3 sigma of 30 samples | -17.97 to 7.20 | met |
 | first_code_time | 719.1 ns | ss_1v62_m40c | 719.06 to 719.09 | met |
 | first_code_error | 0 LSB | every corner | 0 | met |
-| analog_power | 57.88 uW | tt_1v80_27c |  | met |
+| analog_power | 57.87 uW | tt_1v80_27c |  | met |
 | powerdown_current | 571.5 nA | ff_1v98_85c |  | met |
-| enob | 8.93 bit | ss_1v62_m40c sample 4 | 8.93 to 9.34 | not met (pending) |
+| enob | 9.04 bit | ff_1v98_85c sample 10 | 9.04 to 9.34 | met |
 | conversion_typical | 0.50 LSB | tt_1v80_27c |  | met |
 | conversion | 0.95 LSB | ss_1v62_m40c | 0.49 to 0.95 | met |
 | model_agreement | 2 LSB | ss_1v62_m40c and ff_1v98_85c | 1 to 2 | not met (pending) |
@@ -192,24 +195,28 @@ controller) and the ENOB row (the model).
 | flow_violations | 0 | the flow |  | met |
 | flow_setup_slow, flow_hold_slow | 0.634, 0.704 ns | the flow's slow corner |  | met |
 | flow_setup_fast, flow_hold_fast | 2.643, 0.225 ns | the flow's fast corner |  | met |
-| sine_error | 0.362 LSB | ss_1v62_m40c | 0.247 to 0.362 | met |
+| sine_error | 0.351 LSB | ss_1v62_m40c | 0.245 to 0.351 | met |
 | calibration_with_input | 1 LSB | ss_1v62_m40c | 0 to 1 | met |
-| conversion_mismatch | 0.63 LSB | tt_1v80_27c sample 2 | 0.35 to 0.63 | met |
+| conversion_mismatch | 0.76 LSB | tt_1v80_27c sample 1 | 0.57 to 0.76 | met |
 | hold_droop | 0.145 LSB | ff_1v98_85c | 0.115 to 0.145 | met |
 | lsb_size | -0.226 % | ff_1v98_85c | -0.226 to 0.175 | met |
 | tcc_noise | 340.8 uV | ss_1v62_m40c | 314.1 to 340.8 | not met (pending) |
 | tcc_gain_typical | 6.15 | tt_1v80_27c |  | met |
 | tcc_gain | 5.63 | ss_1v62_m40c | 5.63 to 9.94 | met |
 | tcc_decision | 8.87 ns | ss_1v62_m40c sample 3 | 6.20 to 8.87 | met |
-| dac_dnl | 0.095 LSB | tt_1v80_27c, 3 sigma of 30 samples | -0.006 to 0.095 | met |
+| dac_dnl | 0.089 LSB | tt_1v80_27c, 3 sigma of 30 samples | -0.004 to 0.089 | met |
 | join_resistance | 622.3 ohm | ss_1v62_m40c | 92.0 to 622.3 | met |
-| sampler_stress | 44.3 mV | ff_1v98_85c | 40.1 to 44.3 | met |
+| sampler_stress | 44.3 mV | ff_1v98_85c | 34.6 to 44.3 | not met (pending) |
 
-The ENOB row misses 9.0 bit in two of its 30 samples, both at ss (8.93 and
-9.00 bit). The comparator noise costs most: without it the worst sample gives
-9.74 bit, and with the noise at the 250 uV of its budget 9.42 bit, so this
-row follows `tcc_noise` (section 3.3). The model agrees with the transistors
-to 1 LSB at tt and 2 LSB at ss and ff.
+The ENOB row is met in all 30 samples, with 0.04 bit to spare at ff sample
+10. In the CI run of commit 6748d2d, before the sampler's boot n-well tie was
+widened, two samples at ss missed it (8.93 and 9.00 bit). The comparator
+noise still costs most, and the ENOB of one sample can move by up to 0.25 bit
+with the noise draws of its calibration (design note 8.8), so the margin is
+thin while `tcc_noise` is over its budget. The model agrees with the
+transistors to 1 LSB at tt and 2 LSB at ss and ff. The `sampler_stress` row
+asks for 0 mV over the supply, and control nodes of the sampler pass a rail
+by up to 44.3 mV at the start of track (design note 4.17).
 
 The block benches were also run once at the crossings of the ranges (ff at
 1.62 V and 85 C, ff at 1.98 V and -40 C, ss at 1.98 V and 85 C, and the
@@ -236,7 +243,7 @@ of its bench on their schematics.
 
 | Block | Area (um2) | Wiring (fF) | Row of its configuration | Worst figure |
 |---|---|---|---|---|
-| sampler | 3237.1 | 378.3 | sfdr, at least 68 dB | 100.4 dB at tt |
+| sampler | 3237.1 | 380.1 | sfdr, at least 68 dB | 100.9 dB at ss |
 | tcc_stage | 5032.4 | 477.5 | stage_gain, at least 5 | 5.77 at ss |
 | tcc_latch | 256.1 | 67.8 | decision, at most 10 ns | 6.46 ns at ss |
 
@@ -288,13 +295,14 @@ corner and sample that signoff gives them. `model_enob` prints the ENOB of a
 calibration, with DNL and INL and every parameter it used. `model_agree`
 converts the 8 DC inputs on the whole converter, reads the raw codes from the
 decisions, and compares them with the model's. `doc/model.rst` describes the
-mechanisms, the block runs and the results of the CI run above, including the
-ENOB with each error term switched off (`python3 -m sugtar.model_budget`).
+mechanisms, the block runs and the results of the CI run of commit 6748d2d,
+including the ENOB with each error term switched off
+(`python3 -m sugtar.model_budget`).
 
-In that run the least ENOB of the 10 samples was 9.11 bit at tt, 8.93 bit at
-ss and 9.08 bit at ff, and the median 9.26, 9.25 and 9.27 bit. Removing the
-comparator noise (332 to 344 uV, estimate) gains 0.8 bit in the worst samples,
-more than any other term, so the `enob` row stays pending with `tcc_noise`.
+In the CI run above the least ENOB of the 10 samples was 9.09 bit at tt,
+9.10 bit at ss and 9.04 bit at ff, and the median 9.24, 9.26 and 9.21 bit.
+In the run of commit 6748d2d, removing the comparator noise (332 to 344 uV,
+estimate) gained 0.8 bit in the worst samples, more than any other term.
 The model's raw codes of the 8 DC inputs differ from the transistors' by 1 LSB
 at tt and by 2 LSB at ss and ff: the converter's fine decisions place the
 quarter thresholds 0.8 to 2.4 mV nearer zero than the model's threshold run
